@@ -1,0 +1,109 @@
+* hayrick-front noise: LNTA at RF and baseband at IF, each with the mixer equivalent
+.include benches/sources.spice
+
+.param flo=2.44e9
+.param lbond=2.7n
+.param lring=15u
+.param seq=1
+
+* SUPPLY AND REFERENCE
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+iiref 0 iref 10u
+rref iref 0 1meg
+
+* RF: SOURCE, BOND WIRE, LNTA, ONE SWITCH HELD ON, BASEBAND
+* The source resistor is the only noise source outside the IP, so the script can refer it to 290 K.
+vemf emf 0 dc 0 ac 1
+rsrc emf port 50
+lbond port wire {lbond}
+rbond wire rf_in {2*pi*flo*lbond/10}
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xlnta rf_in lnta_out ibias_lnta vdd vss lnta
+xcouple lnta_out rfnode cap_cmim w=36.5u l=36.5u m=1
+egate gate_on lift lo_bias 0 1
+vlift lift 0 {0.75*vdd}
+xswitch rfnode gate_on switch_out vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+vmon switch_out tia_ip 0
+xring tia_ip tia_in tia_qp tia_qn vss mixer_ring length={lring}
+xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
+xbaseband tia_ip tia_in tia_qp tia_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
+cout_ip out_ip 0 0.2p
+cout_in out_in 0 0.2p
+cout_qp out_qp 0 0.2p
+cout_qn out_qn 0 0.2p
+
+* IF: BASEBAND FED THROUGH THE MIXER'S IF SOURCE ADMITTANCE
+vvdd_if vdd_if 0 {vdd}
+xif if_ip if_in if_qp if_qn if_oip if_oin if_oqp if_oqn trim0 trim1 trim2 if_bias vdd_if vss baseband
+iif_bias if_bias 0 30u
+iif_ip 0 if_ip dc 0 ac 1 0
+iif_in if_in 0 dc 0 ac 1 0
+iif_qp 0 if_qp dc 0 ac 1 {90*seq}
+iif_qn if_qn 0 dc 0 ac 1 {90*seq}
+xif_ring if_ip if_in if_qp if_qn vss mixer_ring length={lring}
+cif_ip if_oip 0 0.2p
+cif_in if_oin 0 0.2p
+cif_qp if_oqp 0 0.2p
+cif_qn if_oqn 0 0.2p
+
+* C_RF FROM THE REAL MIXER
+xprobe probe_lo_bias vdd vss rf_node_probe
+eprobe_lo_bias probe_lo_bias 0 lo_bias 0 1
+icrf 0 xprobe.xmixer.rfnode dc 0 ac 1
+
+* SHEET RESISTANCE OF RPPD AT THIS CORNER
+xsheet sheet 0 vss rppd w=1u l=20u b=0 m=1
+isheet 0 sheet 10u
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let sheet_ohm = (v(sheet) / 10u - 70) / 20
+ac lin 1 2.44g 2.44g
+let crf = imag(1 / v(xprobe.xmixer.rfnode)) / (2 * pi * 2.44e9)
+let ring_length = (1 / (2.44e9 * crf) - 70) / sheet_ohm * 1e-6
+let crf_ff = crf * 1e15
+echo "crf_ff = $&crf_ff"
+alterparam lring = $&ring_length
+reset
+
+* RF around the LO and its odd harmonics, referred to the source EMF
+ac lin 13 2.437g 2.443g
+let gain = mag(i(vmon))^2
+wrdata rf_ac.txt gain
+noise v(tia_ip) vemf lin 13 2.437g 2.443g
+wrdata rf_noise.txt inoise_spectrum
+set appendwrite
+ac lin 13 7.317g 7.323g
+let gain = mag(i(vmon))^2
+wrdata rf_ac.txt gain
+noise v(tia_ip) vemf lin 13 7.317g 7.323g
+wrdata rf_noise.txt inoise_spectrum
+ac lin 13 12.197g 12.203g
+let gain = mag(i(vmon))^2
+wrdata rf_ac.txt gain
+noise v(tia_ip) vemf lin 13 12.197g 12.203g
+wrdata rf_noise.txt inoise_spectrum
+ac lin 13 17.077g 17.083g
+let gain = mag(i(vmon))^2
+wrdata rf_ac.txt gain
+noise v(tia_ip) vemf lin 13 17.077g 17.083g
+wrdata rf_noise.txt inoise_spectrum
+unset appendwrite
+
+* IF, wanted then image sequence
+ac lin 21 1.5meg 2.5meg
+let wanted = mag(v(if_oip) - v(if_oin))^2
+wrdata if_ac_wanted.txt wanted
+noise v(if_oip, if_oin) iif_ip lin 21 1.5meg 2.5meg
+wrdata if_noise.txt onoise_spectrum
+alterparam seq = -1
+reset
+ac lin 21 1.5meg 2.5meg
+let image = mag(v(if_oip) - v(if_oin))^2
+wrdata if_ac_image.txt image
+.endc
+.end

@@ -1,0 +1,82 @@
+* hayrick-front start-up: supply and reference ramp in 1 us with the LO pins low
+.include netlist/hayrick_front.spice
+.include benches/sources.spice
+
+.param ramp=1u
+.param iref_on=1
+
+* SUPPLY AND REFERENCE
+* The DC values give the operating point; the transient starts from zero.
+vvdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vvss vss 0 0
+iiref 0 iref dc {10u*iref_on} pwl(0 0 {ramp} {10u*iref_on})
+rref iref 0 1meg
+
+* RF PORT, LO LOW, TRIM CODE 4
+rsrc port 0 50
+lbond port wire 2.7n
+rbond wire rf_in {2*pi*2.44e9*2.7n/10}
+rlo_0 lo_0 0 50
+rlo_90 lo_90 0 50
+rlo_180 lo_180 0 50
+rlo_270 lo_270 0 50
+xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
+
+* CHAIN
+* 10 nA into one output lets a latch pick a side.
+xdut rf_in lo_0 lo_90 lo_180 lo_270 trim0 trim1 trim2 iref out_ip out_in out_qp out_qn vdd vss hayrick_front
+iimbalance 0 out_ip 10n
+cout_ip out_ip 0 0.2p
+cout_in out_in 0 0.2p
+cout_qp out_qp 0 0.2p
+cout_qn out_qn 0 0.2p
+
+.save v(vdd) i(vvdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.if_ip) v(xdut.if_in) v(xdut.if_qp) v(xdut.if_qn)
+.save v(xdut.xbaseband.xtia_i.cmfb) v(xdut.xbaseband.xtia_q.cmfb) v(xdut.xlnta.pgate) v(xdut.lo_bias) v(xdut.lnta_out)
+
+.control
+op
+let level_oi = (v(out_ip) + v(out_in)) / 2
+let level_oq = (v(out_qp) + v(out_qn)) / 2
+let level_ii = (v(xdut.if_ip) + v(xdut.if_in)) / 2
+let level_iq = (v(xdut.if_qp) + v(xdut.if_qn)) / 2
+let level_di = v(out_ip) - v(out_in)
+let level_dq = v(out_qp) - v(out_qn)
+let level_mi = v(xdut.xbaseband.xtia_i.cmfb)
+let level_mq = v(xdut.xbaseband.xtia_q.cmfb)
+let level_pg = v(xdut.xlnta.pgate)
+let level_lb = v(xdut.lo_bias)
+let level_lo = v(xdut.lnta_out)
+let level_idd = i(vvdd)
+let level_vdd = v(vdd)
+
+* Every moving level within 20 mV of the operating point, the supply current within 5 %
+tran 10n 30u 0 10n
+let late = time * (abs((v(out_ip) + v(out_in)) / 2 - op1.level_oi) gt 0.02)
+let late = max(late, time * (abs((v(out_qp) + v(out_qn)) / 2 - op1.level_oq) gt 0.02))
+let late = max(late, time * (abs((v(xdut.if_ip) + v(xdut.if_in)) / 2 - op1.level_ii) gt 0.02))
+let late = max(late, time * (abs((v(xdut.if_qp) + v(xdut.if_qn)) / 2 - op1.level_iq) gt 0.02))
+let late = max(late, time * (abs(v(out_ip) - v(out_in) - op1.level_di) gt 0.02))
+let late = max(late, time * (abs(v(out_qp) - v(out_qn) - op1.level_dq) gt 0.02))
+let late = max(late, time * (abs(v(xdut.xbaseband.xtia_i.cmfb) - op1.level_mi) gt 0.02))
+let late = max(late, time * (abs(v(xdut.xbaseband.xtia_q.cmfb) - op1.level_mq) gt 0.02))
+let late = max(late, time * (abs(v(xdut.xlnta.pgate) - op1.level_pg) gt 0.02))
+let late = max(late, time * (abs(v(xdut.lo_bias) - op1.level_lb) gt 0.02))
+let late = max(late, time * (abs(v(xdut.lnta_out) - op1.level_lo) gt 0.02))
+let late = max(late, time * (abs(i(vvdd) - op1.level_idd) gt 0.05 * abs(op1.level_idd)))
+let vdd90 = 0.9 * op1.level_vdd
+meas tran rise90 when v(vdd)=$&vdd90 rise=1
+let settle_us = (vecmax(late) - rise90) * 1e6
+let supply_ua = -op1.level_idd * 1e6
+echo "settle_us = $&settle_us"
+echo "supply_ua = $&supply_ua"
+
+* Supply current with the reference off, from a transient
+alterparam iref_on = 0
+reset
+tran 10n 10u 0 10n
+meas tran idle avg i(vvdd) from=8u to=10u
+let idle_ua = -idle * 1e6
+echo "idle_ua = $&idle_ua"
+.endc
+.end

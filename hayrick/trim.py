@@ -1,0 +1,130 @@
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+
+TARGET_HZ = 2e6
+CODES = range(8)
+MID_CODE = 4
+SWEEP = "ac dec 100 0.2meg 10meg"
+WANTED, IMAGE = 1, -1
+
+
+@dataclass
+class Response:
+    """Summed I and Q output power of one trim code against frequency, for both input sequences."""
+
+    frequency: list
+    wanted: list
+    image: list
+
+
+@dataclass
+class Result:
+    code: int
+    centre_hz: float
+    rejection_db: float
+    untrimmed_hz: float
+    centres: dict
+
+
+def interpolate(frequency, values, at):
+    """Power at one frequency, linear in log frequency and log power."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise spice.DataError(f"{at:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    for index in range(1, len(frequency)):
+        if frequency[index] >= at:
+            low, high = index - 1, index
+            break
+    if values[low] <= 0 or values[high] <= 0:
+        raise spice.DataError(f"power at {at:g} Hz is not positive")
+    share = math.log(at / frequency[low]) / math.log(frequency[high] / frequency[low])
+    return math.exp(math.log(values[low]) + share * math.log(values[high] / values[low]))
+
+
+def centre(frequency, power):
+    """Peak of the wanted response, refined by a parabola through the three highest points in log-log."""
+    peak = max(range(len(power)), key=power.__getitem__)
+    if peak in (0, len(power) - 1):
+        raise spice.DataError(f"the wanted response peaks at the sweep's edge, {frequency[peak]:g} Hz")
+    x = [math.log(frequency[peak + step]) for step in (-1, 0, 1)]
+    y = [math.log(power[peak + step]) for step in (-1, 0, 1)]
+    denominator = (x[0] - x[1]) * (x[0] - x[2]) * (x[1] - x[2])
+    a = (x[2] * (y[1] - y[0]) + x[1] * (y[0] - y[2]) + x[0] * (y[2] - y[1])) / denominator
+    b = (x[2] ** 2 * (y[0] - y[1]) + x[1] ** 2 * (y[2] - y[0]) + x[0] ** 2 * (y[1] - y[2])) / denominator
+    return math.exp(-b / (2 * a)) if a < 0 else frequency[peak]
+
+
+def search(responses):
+    """Pick the code whose centre lies nearest the target; ties go to the lower code."""
+    if MID_CODE not in responses:
+        raise spice.DataError(f"code {MID_CODE} is missing, so the untrimmed centre is unknown")
+    centres = {code: centre(item.frequency, item.wanted) for code, item in responses.items()}
+    code = min(sorted(centres), key=lambda one: abs(centres[one] - TARGET_HZ))
+    chosen = responses[code]
+    wanted = interpolate(chosen.frequency, chosen.wanted, TARGET_HZ)
+    image = interpolate(chosen.frequency, chosen.image, TARGET_HZ)
+    return Result(code, centres[code], 10 * math.log10(wanted / image), centres[MID_CODE], centres)
+
+
+def read_response(folder, code):
+    """The two tables that the control block writes for one code."""
+    tables = {}
+    for sequence, name in ((WANTED, "wanted"), (IMAGE, "image")):
+        rows = spice.read_table(Path(folder) / table_name(code, sequence), 2)
+        tables[name] = rows
+    frequency = [row[0] for row in tables["wanted"]]
+    if frequency != [row[0] for row in tables["image"]]:
+        raise spice.DataError(f"code {code}: the wanted and image sweeps differ in frequency")
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise spice.DataError(f"code {code}: frequencies do not rise")
+    return Response(frequency, [row[1] for row in tables["wanted"]], [row[1] for row in tables["image"]])
+
+
+def table_name(code, sequence):
+    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}.txt"
+
+
+def control_block():
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
+        bits = [(code >> bit) & 1 for bit in range(3)]
+        for sequence in (WANTED, IMAGE):
+            lines += [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}",
+                      f"alterparam seq={sequence}", "reset", SWEEP,
+                      "let power = mag(v(out_ip) - v(out_in))^2 + mag(v(out_qp) - v(out_qn))^2",
+                      f"wrdata {table_name(code, sequence)} power", "destroy all"]
+    return lines + [".endc"]
+
+
+def write_deck(template, folder):
+    header = spice.environment_path("SIGNOFF_HEADER")
+    netlist = spice.environment_path("SIGNOFF_NETLIST")
+    deck = Path(folder) / "trim_run.sp"
+    text = [f"* trim search on {Path(template).name}", f'.include "{header}"', f'.include "{netlist}"',
+            spice.deck_body(template), *control_block(), ".end"]
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise SystemExit("usage: python3 -m hayrick.trim TEMPLATE")
+    folder = spice.environment_path("SIGNOFF_DIR")
+    try:
+        spice.run(write_deck(arguments[0], folder), folder)
+        result = search({code: read_response(folder, code) for code in CODES})
+    except (spice.DataError, spice.SimulationError) as error:
+        raise SystemExit(f"trim: {error}") from None
+    for code, value in sorted(result.centres.items()):
+        print(f"code {code} centre {value / 1e6:.4f} MHz")
+    print(f"code = {result.code}")
+    print(f"fc_mhz = {result.centre_hz / 1e6:.4f}")
+    print(f"fc_untrimmed_mhz = {result.untrimmed_hz / 1e6:.4f}")
+    print(f"ir_db = {result.rejection_db:.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,6 @@
+* The three diodes on ibias share the baseband's bias current equally.
+.subckt baseband in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias vdd vss
+xtia_i in_ip in_in out_ip out_in ibias vdd vss tia
+xtia_q in_qp in_qn out_qp out_qn ibias vdd vss tia
+xload out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias vdd vss cgm_load
+.ends baseband

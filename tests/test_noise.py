@@ -1,0 +1,56 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hayrick import noise, spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def factor(case, kelvin):
+    value, _ = noise.noise_factor(noise.read_rf(CASES / case), noise.read_baseband(CASES / case), kelvin)
+    return value
+
+
+def test_matched_attenuator_at_290_k():
+    assert 10 * math.log10(factor("nf_attenuator_290", 290.0)) == pytest.approx(10 * math.log10(2.0), abs=0.01)
+
+
+def test_attenuator_at_358_k_referred_to_290_k():
+    assert factor("nf_attenuator_358", 358.0) == pytest.approx(1 + 358.0 / 290.0, rel=0.001)
+
+
+def test_baseband_noise_adds_through_the_conversion(tmp_path):
+    for path in (CASES / "nf_attenuator_290").iterdir():
+        shutil.copy(path, tmp_path)
+    # Baseband noise equal to the source's share at the I output doubles F - 1 + 1.
+    source = 4 * noise.BOLTZMANN * 290 * 50
+    referred = source * 1e-6 * noise.MIXER_CONVERSION ** 2 * 4e10
+    rows = [f"{1.5e6 + step * 0.05e6:.10e} {referred:.10e}" for step in range(21)]
+    (tmp_path / "if_noise.txt").write_text("\n".join(rows) + "\n")
+    value, shares = noise.noise_factor(noise.read_rf(tmp_path), noise.read_baseband(tmp_path), 290.0)
+    assert shares["baseband"] == pytest.approx(1.0, rel=0.001)
+    assert value == pytest.approx(3.0, rel=0.001)
+
+
+def test_missing_input_fails(tmp_path):
+    for path in (CASES / "nf_attenuator_290").iterdir():
+        shutil.copy(path, tmp_path)
+    (tmp_path / "if_ac_image.txt").unlink()
+    with pytest.raises(spice.DataError, match="missing"):
+        noise.read_baseband(tmp_path)
+
+
+def test_garbled_input_fails(tmp_path):
+    for path in (CASES / "nf_attenuator_290").iterdir():
+        shutil.copy(path, tmp_path)
+    (tmp_path / "rf_noise.txt").write_text("frequency inoise\n2.44e9 1e-18\n2.4405e9 oops\n")
+    with pytest.raises(spice.DataError, match="cannot read"):
+        noise.read_rf(tmp_path)
+
+
+def test_noise_below_the_source_fails(tmp_path):
+    with pytest.raises(spice.DataError, match="below the source"):
+        noise.noise_factor(noise.read_rf(CASES / "nf_attenuator_290"), noise.read_baseband(CASES / "nf_attenuator_290"), 600.0)

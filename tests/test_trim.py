@@ -1,0 +1,60 @@
+import math
+import shutil
+
+import pytest
+
+from hayrick import spice, trim
+
+from cases.make_cases import TRIM_CENTRES_MHZ, TRIM_HALF_BAND_MHZ
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def responses():
+    return {code: trim.read_response(CASES / "trim_pole", code) for code in trim.CODES}
+
+
+def expected_rejection_db(centre_mhz):
+    wanted = 1 / (1 + ((2 - centre_mhz) / TRIM_HALF_BAND_MHZ) ** 2)
+    image = 1 / (1 + ((2 + centre_mhz) / TRIM_HALF_BAND_MHZ) ** 2)
+    return 10 * math.log10(wanted / image)
+
+
+def test_known_complex_pole():
+    result = trim.search(responses())
+    assert result.code == 3
+    assert result.centre_hz == pytest.approx(TRIM_CENTRES_MHZ[3] * 1e6, rel=0.01)
+    assert result.untrimmed_hz == pytest.approx(TRIM_CENTRES_MHZ[4] * 1e6, rel=0.01)
+    assert result.rejection_db == pytest.approx(expected_rejection_db(TRIM_CENTRES_MHZ[3]), rel=0.01)
+
+
+def test_image_sequence_is_not_taken_for_the_wanted_one():
+    swapped = {code: trim.Response(item.frequency, item.image, item.wanted) for code, item in responses().items()}
+    with pytest.raises(spice.DataError):
+        trim.search(swapped)
+
+
+def test_unequal_codes_in_both_orders():
+    found = responses()
+    forward = {code: found[code] for code in sorted(found)}
+    backward = {code: found[code] for code in sorted(found, reverse=True)}
+    assert trim.search(forward).code == trim.search(backward).code == 3
+
+
+def test_missing_table_fails(tmp_path):
+    for path in (CASES / "trim_pole").glob("trim_code*"):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "trim_code6_image.txt").unlink()
+    with pytest.raises(spice.DataError, match="missing"):
+        trim.read_response(tmp_path, 6)
+
+
+def test_garbled_table_fails(tmp_path):
+    for path in (CASES / "trim_pole").glob("trim_code*"):
+        shutil.copy(path, tmp_path)
+    target = tmp_path / "trim_code2_wanted.txt"
+    lines = target.read_text().splitlines()
+    lines[40] = "1.0e+06 nan? 3"
+    target.write_text("\n".join(lines))
+    with pytest.raises(spice.DataError, match="cannot read"):
+        trim.read_response(tmp_path, 2)
