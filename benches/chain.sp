@@ -17,7 +17,7 @@ rref iref 0 1meg
 vemf emf 0 sin(0 {emf} {flo+20meg})
 rsrc emf port 50
 lbond port wire {lbond}
-rbond wire rf_in {2*pi*flo*lbond/10}
+rbond wire rf_in {6.2831853*flo*lbond/10}
 
 * LO AND TRIM CODE 4
 xlo lo_0 lo_90 lo_180 lo_270 lo_phases tlo={tlo} edge={edge} high={vdd}
@@ -70,10 +70,11 @@ isheet 0 sheet 10u
 * C_rf sets the ring's length
 op
 let sheet_ohm = (v(sheet) / 10u - 70) / 20
+set sheet_ohm = $&sheet_ohm
 ac lin 1 2.44g 2.44g
 let crf = imag(1 / v(xmixer.rfnode)) / (2 * pi * 2.44e9)
 let ring_ohm = 1 / (2.44e9 * crf)
-let ring_length = (ring_ohm - 70) / sheet_ohm * 1e-6
+let ring_length = (ring_ohm - 70) / $sheet_ohm * 1e-6
 let crf_ff = crf * 1e15
 echo "crf_ff = $&crf_ff"
 alterparam lring = $&ring_length
@@ -82,11 +83,12 @@ reset
 * Z_T at 2 MHz, wanted sequence
 ac lin 1 2meg 2meg
 let zt = mag(v(zt_oip) - v(zt_oin))
-let zt_kohm = zt[0] / 1000
+let zt_kohm = zt / 1000
 echo "zt_kohm = $&zt_kohm"
+set zt_kohm = $&zt_kohm
 
 * Whole chain from the operating point
-tran 2p 160n 0 2p
+tran 5p 160n
 let id_i = (i(vmon_ip) - i(vmon_in)) / 2
 let id_q = (i(vmon_qp) - i(vmon_qn)) / 2
 let cos_i = id_i * cos(2 * pi * 20e6 * time)
@@ -100,7 +102,7 @@ meas tran sq integ sin_q from=60n to=160n
 let supply = -v(vdd) * i(vvdd)
 meas tran supply_w avg supply from=60n to=160n
 let conversion_ms = 2 * sqrt(ci^2 + si^2) / 100n / 632.456u * 1000
-let gain_db = 20 * log10(conversion_ms * zt_kohm)
+let gain_db = 20 * log10(conversion_ms * $zt_kohm)
 let turn = 180 / pi * (ph(cq - j(sq)) - ph(ci - j(si)))
 let iq_phase_deg = turn - 360 * floor((turn + 180) / 360)
 let supply_mw = supply_w * 1000

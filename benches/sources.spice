@@ -1,11 +1,12 @@
 * LO PHASES
 * Pulses from 0 to high, 25 % wide at half swing, through 50 ohm. The falling edge of one phase
-* and the rising edge of the next share an instant.
+* and the rising edge of the next share an instant. lo_0 starts high, so the four pins already sum
+* to vdd at the operating point and the gate coupling does not kick lo_bias at the start.
 .subckt lo_phases lo_0 lo_90 lo_180 lo_270 tlo=409.836p edge=25p high=1.2
-vlo_0 drive_0 0 pulse(0 {high} 0 {edge} {edge} {tlo/4-edge} {tlo})
-vlo_90 drive_90 0 pulse(0 {high} {tlo/4} {edge} {edge} {tlo/4-edge} {tlo})
-vlo_180 drive_180 0 pulse(0 {high} {tlo/2} {edge} {edge} {tlo/4-edge} {tlo})
-vlo_270 drive_270 0 pulse(0 {high} {3*tlo/4} {edge} {edge} {tlo/4-edge} {tlo})
+vlo_0 drive_0 0 pulse({high} 0 {tlo/8-edge/2} {edge} {edge} {3*tlo/4-edge} {tlo})
+vlo_90 drive_90 0 pulse(0 {high} {tlo/8-edge/2} {edge} {edge} {tlo/4-edge} {tlo})
+vlo_180 drive_180 0 pulse(0 {high} {3*tlo/8-edge/2} {edge} {edge} {tlo/4-edge} {tlo})
+vlo_270 drive_270 0 pulse(0 {high} {5*tlo/8-edge/2} {edge} {edge} {tlo/4-edge} {tlo})
 rlo_0 drive_0 lo_0 50
 rlo_90 drive_90 lo_90 50
 rlo_180 drive_180 lo_180 50
@@ -39,7 +40,7 @@ xring4 qn ip vss rppd w=1u l={length} b=0 m=1
 .subckt rf_node_probe lo_bias vdd vss lbond=2.7n flo=2.44e9
 rsource port 0 50
 lwire port wire {lbond}
-rwire wire rf_in {2*pi*flo*lbond/10}
+rwire wire rf_in {6.2831853*flo*lbond/10}
 xlnta rf_in lnta_out lnta_bias vdd vss lnta
 ilnta_bias lnta_bias 0 10u
 xmixer lnta_out lo lo lo lo lo_bias if_ip if_in if_qp if_qn vss mixer
@@ -47,3 +48,12 @@ rlo lo 0 50
 xbaseband if_ip if_in if_qp if_qn out_ip out_in out_qp out_qn vss vss vdd bb_bias vdd vss baseband
 ibb_bias bb_bias 0 30u
 .ends rf_node_probe
+
+* IF LOADS
+* 0.2 pF on each output, the input of the next complex stage.
+.subckt if_loads ip in qp qn vss
+xload_ip ip vss cap_cmim w=11.55u l=11.55u m=1
+xload_in in vss cap_cmim w=11.55u l=11.55u m=1
+xload_qp qp vss cap_cmim w=11.55u l=11.55u m=1
+xload_qn qn vss cap_cmim w=11.55u l=11.55u m=1
+.ends if_loads

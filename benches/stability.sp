@@ -1,0 +1,37 @@
+* hayrick-front loop stability, baseband part
+.include benches/sources.spice
+
+xdut in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias vdd vss baseband
+vdd vdd 0 {vdd}
+vss vss 0 0
+iib ibias 0 30u
+
+* TRIM CODE 4
+xtrim t0 t1 t2 trim_pins b0=0 b1=0 b2=1 high={vdd}
+
+* IF SOURCE ADMITTANCE
+* C_rf at its budget of 0.1 pF, since this bench has no RF node to measure.
+.param crf=0.1p
+xring in_ip in_in in_qp in_qn vss mixer_ring length={(1/(2.44e9*crf) - 70)/260*1u}
+
+* LOADS
+xloads out_ip out_in out_qp out_qn vss if_loads
+
+* STEPS
+* A fast differential step at 100 ns drives the boost loop, a slow common-mode step at 1 us the bias loop.
+ibp 0 in_ip pwl(0 0 100n 0 101n 0.2u)
+ibn in_in 0 pwl(0 0 100n 0 101n 0.2u)
+icp 0 in_ip pwl(0 0 1u 0 2u 0.2u)
+icn 0 in_in pwl(0 0 1u 0 2u 0.2u)
+
+.tran 0.2n 6u
+.meas tran boost_start find v(xdut.xtia_i.boost_p) at=99n
+.meas tran boost_max max v(xdut.xtia_i.boost_p) from=100n to=200n
+.meas tran boost_min min v(xdut.xtia_i.boost_p) from=100n to=200n
+.meas tran boost_end avg v(xdut.xtia_i.boost_p) from=250n to=300n
+.meas tran boost_overshoot_pct param='(boost_end > boost_start ? (boost_max - boost_end) : (boost_end - boost_min)) / abs(boost_end - boost_start) * 100'
+.meas tran bias_start find v(xdut.xtia_i.cmfb) at=0.99u
+.meas tran bias_max max v(xdut.xtia_i.cmfb) from=1u to=5u
+.meas tran bias_min min v(xdut.xtia_i.cmfb) from=1u to=5u
+.meas tran bias_end avg v(xdut.xtia_i.cmfb) from=5.5u to=6u
+.meas tran bias_overshoot_pct param='(bias_end > bias_start ? (bias_max - bias_end) : (bias_end - bias_min)) / abs(bias_end - bias_start) * 100'

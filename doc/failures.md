@@ -1,0 +1,4 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix.
+
