@@ -5,6 +5,7 @@
 .param lbond=2.7n
 .param lring=15u
 .param seq=1
+.param tia_level=0.35
 
 * SUPPLY AND REFERENCE
 vvdd vdd 0 {vdd}
@@ -12,8 +13,10 @@ vvss vss 0 0
 iiref 0 iref 10u
 rref iref 0 1meg
 
-* RF: SOURCE, BOND WIRE, LNTA, ONE SWITCH HELD ON, BASEBAND
+* RF: SOURCE, BOND WIRE, LNTA, ONE SWITCH HELD ON
 * The source resistor is the only noise source outside the IP, so the script can refer it to 290 K.
+* Behind the switch the TIA input is a noiseless equivalent (its input capacitor, its input
+* resistance to its own level), because noise made after the mixer at RF is not converted to IF.
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50
 lbond port wire {lbond}
@@ -25,13 +28,9 @@ egate gate_on lift lo_bias 0 1
 vlift lift 0 {0.75*vdd}
 xswitch rfnode gate_on switch_out vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
 vmon switch_out tia_ip 0
-xring tia_ip tia_in tia_qp tia_qn vss mixer_ring length={lring}
-xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
-xbaseband tia_ip tia_in tia_qp tia_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
-cout_ip out_ip 0 0.2p
-cout_in out_in 0 0.2p
-cout_qp out_qp 0 0.2p
-cout_qn out_qn 0 0.2p
+xtia_input tia_ip vss cap_cmim w=51.64u l=51.64u m=1
+rtia_input tia_ip tia_level 400 noisy=0
+vtia_level tia_level 0 {tia_level}
 
 * IF: BASEBAND FED THROUGH THE MIXER'S IF SOURCE ADMITTANCE
 vvdd_if vdd_if 0 {vdd}
@@ -42,10 +41,8 @@ iif_in if_in 0 dc 0 ac 1 0
 iif_qp 0 if_qp dc 0 ac 1 {90*seq}
 iif_qn if_qn 0 dc 0 ac 1 {90*seq}
 xif_ring if_ip if_in if_qp if_qn vss mixer_ring length={lring}
-cif_ip if_oip 0 0.2p
-cif_in if_oin 0 0.2p
-cif_qp if_oqp 0 0.2p
-cif_qn if_oqn 0 0.2p
+xif_loads if_oip if_oin if_oqp if_oqn vss if_loads
+xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
 
 * C_RF FROM THE REAL MIXER
 xprobe probe_lo_bias vdd vss rf_node_probe
@@ -63,36 +60,49 @@ set wr_vecnames
 op
 let sheet_ohm = (v(sheet) / 10u - 70) / 20
 set sheet_ohm = $&sheet_ohm
+let level = v(if_ip)
+set level = $&level
 ac lin 1 2.44g 2.44g
 let crf = imag(1 / v(xprobe.xmixer.rfnode)) / (2 * pi * 2.44e9)
 let ring_length = (1 / (2.44e9 * crf) - 70) / $sheet_ohm * 1e-6
 let crf_ff = crf * 1e15
 echo "crf_ff = $&crf_ff"
 alterparam lring = $&ring_length
+alterparam tia_level = $level
 reset
 
-* RF around the LO and its odd harmonics, referred to the source EMF
+* RF around the LO and its odd harmonics, noise referred to the source EMF in V^2/Hz.
+* Each noise sweep makes a spectral plot and then an integrated one; destroying the latter makes
+* the spectra current.
 ac lin 13 2.437g 2.443g
 let gain = mag(i(vmon))^2
 wrdata rf_ac.txt gain
 noise v(tia_ip) vemf lin 13 2.437g 2.443g
-wrdata rf_noise.txt inoise_spectrum
+destroy $curplot
+let density = inoise_spectrum^2
+wrdata rf_noise.txt density
 set appendwrite
 ac lin 13 7.317g 7.323g
 let gain = mag(i(vmon))^2
 wrdata rf_ac.txt gain
 noise v(tia_ip) vemf lin 13 7.317g 7.323g
-wrdata rf_noise.txt inoise_spectrum
+destroy $curplot
+let density = inoise_spectrum^2
+wrdata rf_noise.txt density
 ac lin 13 12.197g 12.203g
 let gain = mag(i(vmon))^2
 wrdata rf_ac.txt gain
 noise v(tia_ip) vemf lin 13 12.197g 12.203g
-wrdata rf_noise.txt inoise_spectrum
+destroy $curplot
+let density = inoise_spectrum^2
+wrdata rf_noise.txt density
 ac lin 13 17.077g 17.083g
 let gain = mag(i(vmon))^2
 wrdata rf_ac.txt gain
 noise v(tia_ip) vemf lin 13 17.077g 17.083g
-wrdata rf_noise.txt inoise_spectrum
+destroy $curplot
+let density = inoise_spectrum^2
+wrdata rf_noise.txt density
 unset appendwrite
 
 * IF, wanted then image sequence
@@ -100,7 +110,9 @@ ac lin 21 1.5meg 2.5meg
 let wanted = mag(v(if_oip) - v(if_oin))^2
 wrdata if_ac_wanted.txt wanted
 noise v(if_oip, if_oin) iif_ip lin 21 1.5meg 2.5meg
-wrdata if_noise.txt onoise_spectrum
+destroy $curplot
+let density = onoise_spectrum^2
+wrdata if_noise.txt density
 alterparam seq = -1
 reset
 ac lin 21 1.5meg 2.5meg

@@ -1,4 +1,4 @@
-* hayrick-front loop stability, baseband part
+* hayrick-front loop stability: LNTA level loop, TIA boost and bias loops
 .include benches/sources.spice
 
 xdut in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias vdd vss baseband
@@ -17,7 +17,22 @@ xring in_ip in_in in_qp in_qn vss mixer_ring length={(1/(2.44e9*crf) - 70)/260*1
 * LOADS
 xloads out_ip out_in out_qp out_qn vss if_loads
 
+* LNTA WITH ITS SOURCE, BIAS AND MIXER, LO LOW
+iiref 0 iref 10u
+rref iref 0 1meg
+rsrc port 0 50
+lbond port wire 2.7n
+rbond wire rf_in {6.2831853*2.44e9*2.7n/10}
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xlnta rf_in lnta_out ibias_lnta vdd vss lnta
+xmixer lnta_out lo lo lo lo lo_bias in_ip in_in in_qp in_qn vss mixer
+rlo lo 0 50
+* The baseband above carries the bias cell's unused output.
+rbb_spare vdd ibias_bb 50k
+
 * STEPS
+* A 2 uA step into the LNTA output at 100 ns drives its level loop.
+ilnta 0 lnta_out pwl(0 0 100n 0 101n 2u)
 * A fast differential step at 100 ns drives the boost loop, a slow common-mode step at 1 us the bias loop.
 ibp 0 in_ip pwl(0 0 100n 0 101n 0.2u)
 ibn in_in 0 pwl(0 0 100n 0 101n 0.2u)
@@ -25,6 +40,11 @@ icp 0 in_ip pwl(0 0 1u 0 2u 0.2u)
 icn 0 in_in pwl(0 0 1u 0 2u 0.2u)
 
 .tran 0.2n 6u
+.meas tran lnta_start find v(xlnta.pgate) at=99n
+.meas tran lnta_max max v(xlnta.pgate) from=100n to=5u
+.meas tran lnta_min min v(xlnta.pgate) from=100n to=5u
+.meas tran lnta_end avg v(xlnta.pgate) from=5.5u to=6u
+.meas tran lnta_overshoot_pct param='(lnta_end > lnta_start ? (lnta_max - lnta_end) : (lnta_end - lnta_min)) / abs(lnta_end - lnta_start) * 100'
 .meas tran boost_start find v(xdut.xtia_i.boost_p) at=99n
 .meas tran boost_max max v(xdut.xtia_i.boost_p) from=100n to=200n
 .meas tran boost_min min v(xdut.xtia_i.boost_p) from=100n to=200n
