@@ -74,35 +74,21 @@ reset
 * RF around the LO and its odd harmonics, noise referred to the source EMF in V^2/Hz.
 * Each noise sweep makes a spectral plot and then an integrated one; destroying the latter makes
 * the spectra current.
-ac lin 13 2.437g 2.443g
-let gain = mag(i(vmon))^2
-wrdata rf_ac.txt gain
-noise v(tia_ip) vemf lin 13 2.437g 2.443g
-destroy $curplot
-let density = inoise_spectrum^2
-wrdata rf_noise.txt density
+shell rm -f rf_ac.txt rf_noise.txt
 set appendwrite
-ac lin 13 7.317g 7.323g
-let gain = mag(i(vmon))^2
-wrdata rf_ac.txt gain
-noise v(tia_ip) vemf lin 13 7.317g 7.323g
-destroy $curplot
-let density = inoise_spectrum^2
-wrdata rf_noise.txt density
-ac lin 13 12.197g 12.203g
-let gain = mag(i(vmon))^2
-wrdata rf_ac.txt gain
-noise v(tia_ip) vemf lin 13 12.197g 12.203g
-destroy $curplot
-let density = inoise_spectrum^2
-wrdata rf_noise.txt density
-ac lin 13 17.077g 17.083g
-let gain = mag(i(vmon))^2
-wrdata rf_ac.txt gain
-noise v(tia_ip) vemf lin 13 17.077g 17.083g
-destroy $curplot
-let density = inoise_spectrum^2
-wrdata rf_noise.txt density
+foreach centre 2.44e9 7.32e9 12.2e9 17.08e9
+  let edge = $centre - 3e6
+  set start = $&edge
+  let edge = $centre + 3e6
+  set stop = $&edge
+  ac lin 13 $start $stop
+  let gain = mag(i(vmon))^2
+  wrdata rf_ac.txt gain
+  noise v(tia_ip) vemf lin 13 $start $stop
+  destroy $curplot
+  let density = inoise_spectrum^2
+  wrdata rf_noise.txt density
+end
 unset appendwrite
 
 * IF, wanted then image sequence

@@ -124,16 +124,6 @@ def matched(table, frequency, name):
     raise spice.DataError(f"{name} has no point at {frequency:.9g} Hz, where the noise run has one")
 
 
-def write_deck(template, folder):
-    header = spice.environment_path("SIGNOFF_HEADER")
-    netlist = spice.environment_path("SIGNOFF_NETLIST")
-    lines = Path(template).read_text().splitlines()
-    deck = Path(folder) / (Path(template).stem + "_run.sp")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    deck.write_text("\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, ".end"]) + "\n")
-    return deck
-
-
 def main(arguments):
     if not arguments:
         raise SystemExit("usage: python3 -m hayrick.noise DECK [DECK ...]")
@@ -144,7 +134,7 @@ def main(arguments):
         raise SystemExit("noise: SIGNOFF_TEMP is not a temperature in C") from None
     try:
         for template in arguments:
-            spice.run(write_deck(template, folder), folder)
+            spice.run(spice.write_deck(template, folder), folder)
         factor, shares = noise_factor(read_rf(folder), read_baseband(folder), kelvin)
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"noise: {error}") from None

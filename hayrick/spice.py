@@ -22,13 +22,29 @@ def environment_path(name):
     return Path(value)
 
 
-def deck_body(template):
-    """The template without its title line, control blocks and .end, so it can sit inside a larger deck."""
-    lines = Path(template).read_text().splitlines()[1:]
-    text = "\n".join(line for line in lines if line.strip().lower() not in (".end",))
-    if re.search(r"(?im)^\s*\.control\b", text):
-        raise DataError(f"{template} holds a .control block; the search writes its own")
-    return text
+def split_deck(template):
+    """The template's circuit and the commands of its control block, without the title line and .end."""
+    lines = [line for line in Path(template).read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    text = "\n".join(lines)
+    blocks = re.findall(r"(?ims)^\s*\.control\b(.*?)^\s*\.endc\b", text)
+    if len(blocks) > 1:
+        raise DataError(f"{template} holds more than one .control block")
+    circuit = re.sub(r"(?ims)^\s*\.control\b.*?^\s*\.endc\b[^\n]*", "", text)
+    return circuit, blocks[0].strip("\n") if blocks else ""
+
+
+def write_deck(template, folder, commands=()):
+    """The template with the corner's models and the cells under test, its control block followed by commands."""
+    header = environment_path("SIGNOFF_HEADER")
+    netlist = environment_path("SIGNOFF_NETLIST")
+    title = Path(template).read_text().splitlines()[:1] or [""]
+    circuit, control = split_deck(template)
+    lines = [title[0], f'.include "{header}"', f'.include "{netlist}"', circuit]
+    if control or commands:
+        lines += [".control", control, *commands, ".endc"]
+    deck = Path(folder) / (Path(template).stem + "_run.sp")
+    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    return deck
 
 
 def run(deck, folder):

@@ -87,8 +87,8 @@ def table_name(code, sequence):
     return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}.txt"
 
 
-def control_block():
-    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+def search_commands():
+    lines = ["set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
         bits = [(code >> bit) & 1 for bit in range(3)]
         for sequence in (WANTED, IMAGE):
@@ -96,17 +96,7 @@ def control_block():
                       f"alterparam seq={sequence}", "reset", SWEEP,
                       "let power = mag(v(out_ip) - v(out_in))^2 + mag(v(out_qp) - v(out_qn))^2",
                       f"wrdata {table_name(code, sequence)} power", "destroy all"]
-    return lines + [".endc"]
-
-
-def write_deck(template, folder):
-    header = spice.environment_path("SIGNOFF_HEADER")
-    netlist = spice.environment_path("SIGNOFF_NETLIST")
-    deck = Path(folder) / "trim_run.sp"
-    text = [f"* trim search on {Path(template).name}", f'.include "{header}"', f'.include "{netlist}"',
-            spice.deck_body(template), *control_block(), ".end"]
-    deck.write_text("\n".join(text) + "\n")
-    return deck
+    return lines
 
 
 def main(arguments):
@@ -114,7 +104,7 @@ def main(arguments):
         raise SystemExit("usage: python3 -m hayrick.trim TEMPLATE")
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
-        spice.run(write_deck(arguments[0], folder), folder)
+        spice.run(spice.write_deck(arguments[0], folder, search_commands()), folder)
         result = search({code: read_response(folder, code) for code in CODES})
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"trim: {error}") from None
