@@ -4,7 +4,6 @@
 .param flo=2.44e9 tlo={1/flo} edge=25p
 * EMF amplitude of -60 dBm available from 50 ohm
 .param emf=632.456u
-.param lbond=2.7n
 .param lring=15u
 
 * SUPPLY AND REFERENCE
@@ -16,8 +15,7 @@ rref iref 0 1meg
 * RF SOURCE AND BOND WIRE
 vemf emf 0 sin(0 {emf} {flo+20meg})
 rsrc emf port 50
-lbond port wire {lbond}
-rbond wire rf_in {6.2831853*flo*lbond/10}
+xwire port rf_in bond_wire
 
 * LO AND TRIM CODE 4
 xlo lo_0 lo_90 lo_180 lo_270 lo_phases tlo={tlo} edge={edge} high={vdd}

@@ -1,8 +1,6 @@
 * hayrick-front noise: LNTA at RF and baseband at IF, each with the mixer equivalent
 .include benches/sources.spice
 
-.param flo=2.44e9
-.param lbond=2.7n
 .param lring=15u
 .param seq=1
 .param tia_level=0.35
@@ -19,8 +17,7 @@ rref iref 0 1meg
 * resistance to its own level), because noise made after the mixer at RF is not converted to IF.
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50
-lbond port wire {lbond}
-rbond wire rf_in {6.2831853*flo*lbond/10}
+xwire port rf_in bond_wire
 xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xcouple lnta_out rfnode cap_cmim w=36.5u l=36.5u m=1

@@ -1,8 +1,6 @@
 * hayrick-front s11: pad, bond wire and LNTA into the mixer equivalent and the baseband
 .include benches/sources.spice
 
-.param flo=2.44e9
-.param lbond=2.7n
 .param lring=15u
 
 * SUPPLY AND REFERENCE
@@ -14,8 +12,7 @@ rref iref 0 1meg
 * PORT AND BOND WIRE
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50
-lbond port wire {lbond}
-rbond wire rf_in {6.2831853*flo*lbond/10}
+xwire port rf_in bond_wire
 
 * LNTA, MIXER EQUIVALENT, BASEBAND
 * One switch of the mixer's size, held at the LO's high level, joins the RF node to one TIA input.

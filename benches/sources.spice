@@ -1,3 +1,10 @@
+* BOND WIRE
+* A lumped inductor with Q = 10 at the LO frequency; the kit has no inductor model.
+.subckt bond_wire port pad inductance=2.7n lo_hz=2.44e9
+lwire port wire {inductance}
+rwire wire pad {6.2831853*lo_hz*inductance/10}
+.ends bond_wire
+
 * LO PHASES
 * Pulses from 0 to high, 25 % wide at half swing, through 50 ohm. The falling edge of one phase
 * and the rising edge of the next share an instant. lo_0 starts high, so the four pins already sum
@@ -37,10 +44,9 @@ xring4 qn ip vss rppd w=1u l={length} b=0 m=1
 * RF NODE PROBE
 * The LNTA, mixer and baseband with the LO pins low, for an AC admittance run at the mixer's RF
 * node. Its C_rf then takes in the LNTA output, the coupling capacitor and the wire loads.
-.subckt rf_node_probe lo_bias vdd vss lbond=2.7n flo=2.44e9
+.subckt rf_node_probe lo_bias vdd vss
 rsource port 0 50
-lwire port wire {lbond}
-rwire wire rf_in {6.2831853*flo*lbond/10}
+xwire port rf_in bond_wire
 xlnta rf_in lnta_out lnta_bias vdd vss lnta
 ilnta_bias lnta_bias 0 10u
 xmixer lnta_out lo lo lo lo lo_bias if_ip if_in if_qp if_qn vss mixer

@@ -21,8 +21,7 @@ xloads out_ip out_in out_qp out_qn vss if_loads
 iiref 0 iref 10u
 rref iref 0 1meg
 rsrc port 0 50
-lbond port wire 2.7n
-rbond wire rf_in {6.2831853*2.44e9*2.7n/10}
+xwire port rf_in bond_wire
 xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xmixer lnta_out lo lo lo lo lo_bias in_ip in_in in_qp in_qn vss mixer

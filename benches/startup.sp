@@ -14,8 +14,7 @@ rref iref 0 1meg
 
 * RF PORT, LO LOW, TRIM CODE 4
 rsrc port 0 50
-lbond port wire 2.7n
-rbond wire rf_in {6.2831853*2.44e9*2.7n/10}
+xwire port rf_in bond_wire
 rlo_0 lo_0 0 50
 rlo_90 lo_90 0 50
 rlo_180 lo_180 0 50

@@ -73,3 +73,6 @@ where they miss a row of the specification.
 - **Noise made after the mixer at RF was counted.** The first noise run loaded the held-on switch
   with the real baseband, whose devices and ring resistors add noise at RF that is never converted
   to IF (11.4 dB at tt). The RF run now ends in a noiseless equivalent of the TIA input.
+- **Bond wire with no DC path.** The shared bond-wire subcircuit first named its frequency parameter
+  `hertz`, which ngspice reserves for the analysis frequency, so the loss resistor was zero at DC
+  and no operating point converged. The parameter is now `lo_hz`.
