@@ -37,9 +37,10 @@ replaced by its small-signal equivalent.
 | Conversion gain (dB) | >= 40 | 43.3 | 43.6 | **39.5** | 42.4 | 42.5 |
 | Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 8.8 | 7.8 | **10.4** | 7.3 | **9.5** |
 | S11, 2.40 to 2.48 GHz (dB) | <= -9 | -21.2 | -21.7 | -29.3 | -16.4 | -20.4 |
-| Image rejection after trim (dB) | >= 10 | 15.6 | 15.6 | 15.2 | 15.3 | 15.7 |
-| Trimmed centre (MHz) | 1.8 to 2.2 | 2.00 | 1.94 | 2.08 | 2.14 | 1.96 |
+| Image rejection after trim (dB) | >= 10 | 15.5 | 15.4 | 14.9 | 15.2 | 15.6 |
+| Trimmed centre (MHz) | 1.8 to 2.2 | 2.00 | 1.94 | 2.09 | 2.14 | 1.96 |
 | Untrimmed centre, code 4 (MHz) | report | 2.00 | 1.94 | 1.57 | 2.64 | 2.11 |
+| Switched capacitance at the RF node (fF) | <= 100 (budget) | **157** | **162** | **165** | **152** | **151** |
 | I/Q common-mode loop gain (dB) | <= -10 | -17.1 | -19.8 | -16.8 | -17.2 | -14.2 |
 | Q against I at the TIA inputs (deg) | 80 to 100 | 89.9 | 90.2 | 89.7 | 90.2 | 90.2 |
 | Supply power (mW) | <= 2.8 at tt | 1.71 | | | | |
@@ -48,8 +49,9 @@ replaced by its small-signal equivalent.
 | TIA bias loop overshoot (%) | <= 20 | 0.4 | 0.3 | 0.3 | 0.4 | 0.3 |
 | Start-up (us) | <= 20 | 4.8 | 6.6 | 7.1 | 3.3 | 3.5 |
 
-The 20-sample mismatch runs at tt give a worst image rejection of 15.3 dB and a worst
-common-mode loop gain of -16.9 dB. Figures in bold miss their limit and stand in `signoff/pending`
+The 20-sample mismatch runs at tt give a worst image rejection of 14.9 dB and a worst
+common-mode loop gain of -16.9 dB. The switched capacitance is the project's own row, which holds
+the noise budget's 0.1 pF on the RF node and the LNTA output together. Figures in bold miss their limit and stand in `signoff/pending`
 with their reasons, as do the parts of the specification that are not built yet (the model, the
 layout, the planted faults, the datasheet and the crossing runs). The chain bench also prints the
 RF-to-TIA conversion (0.96 mS at tt), the baseband transimpedance at 2 MHz (152 kohm at tt), the
@@ -69,8 +71,8 @@ everything that failed is listed in `signoff/pending`.
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
 `signoff/pending`. One chain run takes about 2 CPU minutes at one corner and every other bench
-under 30 s. The whole `signoff run` took 2 minutes of wall time (15 CPU minutes) on 8 cores, and
-`.ci/run` about 3 minutes.
+under 30 s. The whole `signoff run` took 3 minutes of wall time (22 CPU minutes) on 8 cores, and
+`.ci/run` about 3.5 minutes.
 
 ## Ports
 
