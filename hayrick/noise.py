@@ -29,13 +29,13 @@ class Table:
         for low, high in zip(rows, rows[1:]):
             if low[0] <= frequency <= high[0]:
                 if high[0] - low[0] > 0.01 * frequency:
-                    raise spice.DataError(f"{name_gap(self.name, frequency)}: the nearest points are too far apart")
+                    raise spice.DataError(f"{place(self.name, frequency)}: the nearest points are too far apart")
                 share = (frequency - low[0]) / (high[0] - low[0])
                 return low[column] + share * (high[column] - low[column])
-        raise spice.DataError(f"{name_gap(self.name, frequency)}: no data there")
+        raise spice.DataError(f"{place(self.name, frequency)}: no data there")
 
 
-def name_gap(name, frequency):
+def place(name, frequency):
     return f"{name} at {frequency:.6g} Hz"
 
 
@@ -62,7 +62,7 @@ def noise_factor(rf, baseband, kelvin):
     def referred(frequency):
         total = rf.at(frequency, 1)
         if total < source_now * (1 - 1e-6):
-            raise spice.DataError(f"{name_gap(rf.name, frequency)}: noise below the source's own")
+            raise spice.DataError(f"{place(rf.name, frequency)}: noise below the source's own")
         return total - source_now + source_ref
 
     points = [row for row in baseband.rows if BAND_HZ[0] * (1 - 1e-9) <= row[0] <= BAND_HZ[1] * (1 + 1e-9)]
@@ -73,11 +73,11 @@ def noise_factor(rf, baseband, kelvin):
     frequencies = []
     for offset, output_noise, wanted, image in points:
         if wanted <= 0 or image < 0:
-            raise spice.DataError(f"{name_gap(baseband.name, offset)}: transimpedance is not positive")
+            raise spice.DataError(f"{place(baseband.name, offset)}: transimpedance is not positive")
         wanted_rf = LO_HZ + offset
         gain = rf.at(wanted_rf, 2)
         if gain <= 0:
-            raise spice.DataError(f"{name_gap(rf.name, wanted_rf)}: conversion is not positive")
+            raise spice.DataError(f"{place(rf.name, wanted_rf)}: conversion is not positive")
         rejection = image / wanted
 
         def moved(frequency):

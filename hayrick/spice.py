@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -60,20 +61,28 @@ def run(deck, folder):
     return log
 
 
+HEADER = re.compile(r"\s*(\*.*|frequency(\s+[A-Za-z_][\w()#,.]*)*\s*)$")
+
+
 def read_table(path, columns):
-    """Rows of a wrdata file written with wr_singlescale and wr_vecnames. Header lines are skipped."""
+    """Rows of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Blank lines, comments and the vector-name lines that start each appended sweep are skipped;
+    every other line must hold exactly the expected number of finite values.
+    """
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path} is missing")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or not re.match(r"[-+.\d]", words[0]):
+        if not line.strip() or HEADER.match(line):
             continue
         try:
-            values = [float(word) for word in words]
+            values = [float(word) for word in line.split()]
         except ValueError:
-            raise DataError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            values = []
+        if not values or not all(map(math.isfinite, values)):
+            raise DataError(f"{path}:{number}: cannot read '{line.strip()}'")
         if len(values) != columns:
             raise DataError(f"{path}:{number}: {len(values)} columns where {columns} were expected")
         rows.append(values)

@@ -51,6 +51,16 @@ def test_garbled_input_fails(tmp_path):
         noise.read_rf(tmp_path)
 
 
+def test_unknown_line_fails(tmp_path):
+    for path in (CASES / "nf_attenuator_290").iterdir():
+        shutil.copy(path, tmp_path)
+    text = (tmp_path / "if_noise.txt").read_text().splitlines()
+    text.insert(5, "Warning: singular matrix")
+    (tmp_path / "if_noise.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(spice.DataError, match="cannot read"):
+        noise.read_baseband(tmp_path)
+
+
 def test_noise_below_the_source_fails(tmp_path):
     with pytest.raises(spice.DataError, match="below the source"):
         noise.noise_factor(noise.read_rf(CASES / "nf_attenuator_290"), noise.read_baseband(CASES / "nf_attenuator_290"), 600.0)
