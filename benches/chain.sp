@@ -31,10 +31,7 @@ vmon_in if_in tia_in 0
 vmon_qp if_qp tia_qp 0
 vmon_qn if_qn tia_qn 0
 xbaseband tia_ip tia_in tia_qp tia_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
-cout_ip out_ip 0 0.2p
-cout_in out_in 0 0.2p
-cout_qp out_qp 0 0.2p
-cout_qn out_qn 0 0.2p
+xloads out_ip out_in out_qp out_qn vss if_loads
 
 * RF NODE ADMITTANCE
 * An AC current into the mixer's RF node with the switches off at the operating point gives C_rf,
@@ -51,10 +48,7 @@ izt_in zt_in 0 dc 0 ac 1 0
 izt_qp 0 zt_qp dc 0 ac 1 90
 izt_qn zt_qn 0 dc 0 ac 1 90
 xring zt_ip zt_in zt_qp zt_qn vss mixer_ring length={lring}
-czt_ip zt_oip 0 0.2p
-czt_in zt_oin 0 0.2p
-czt_qp zt_oqp 0 0.2p
-czt_qn zt_oqn 0 0.2p
+xzt_loads zt_oip zt_oin zt_oqp zt_oqn vss if_loads
 
 * SHEET RESISTANCE OF RPPD AT THIS CORNER
 xsheet sheet 0 vss rppd w=1u l=20u b=0 m=1

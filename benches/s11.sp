@@ -25,10 +25,7 @@ xswitch rfnode gate_on tia_ip vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
 xring tia_ip tia_in tia_qp tia_qn vss mixer_ring length={lring}
 xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
 xbaseband tia_ip tia_in tia_qp tia_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
-cout_ip out_ip 0 0.2p
-cout_in out_in 0 0.2p
-cout_qp out_qp 0 0.2p
-cout_qn out_qn 0 0.2p
+xloads out_ip out_in out_qp out_qn vss if_loads
 
 * C_RF FROM THE REAL MIXER
 xprobe probe_lo_bias vdd vss rf_node_probe

@@ -25,10 +25,7 @@ xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
 * 10 nA into one output lets a latch pick a side.
 xdut rf_in lo_0 lo_90 lo_180 lo_270 trim0 trim1 trim2 iref out_ip out_in out_qp out_qn vdd vss hayrick_front
 iimbalance 0 out_ip 10n
-cout_ip out_ip 0 0.2p
-cout_in out_in 0 0.2p
-cout_qp out_qp 0 0.2p
-cout_qn out_qn 0 0.2p
+xloads out_ip out_in out_qp out_qn vss if_loads
 
 .save v(vdd) i(vvdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.if_ip) v(xdut.if_in) v(xdut.if_qp) v(xdut.if_qn)
 .save v(xdut.xbaseband.xtia_i.cmfb) v(xdut.xbaseband.xtia_q.cmfb) v(xdut.xlnta.pgate) v(xdut.lo_bias) v(xdut.lnta_out)
