@@ -34,7 +34,7 @@ replaced by its small-signal equivalent.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 40 | 43.3 | 43.6 | **39.5** | 42.4 | 42.5 |
+| Conversion gain (dB) | >= 40 | 43.3 | 43.6 | **39.4** | 42.4 | 42.6 |
 | Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 8.8 | 7.8 | **10.4** | 7.3 | **9.5** |
 | S11, 2.40 to 2.48 GHz (dB) | <= -9 | -21.2 | -21.7 | -29.3 | -16.4 | -20.4 |
 | Image rejection after trim (dB) | >= 10 | 15.5 | 15.4 | 14.9 | 15.2 | 15.6 |
@@ -42,7 +42,7 @@ replaced by its small-signal equivalent.
 | Untrimmed centre, code 4 (MHz) | report | 2.00 | 1.94 | 1.57 | 2.64 | 2.11 |
 | Switched capacitance at the RF node (fF) | <= 100 (budget) | **157** | **162** | **165** | **152** | **151** |
 | I/Q common-mode loop gain (dB) | <= -10 | -17.1 | -19.8 | -16.8 | -17.2 | -14.2 |
-| Q against I at the TIA inputs (deg) | 80 to 100 | 89.9 | 90.2 | 89.7 | 90.2 | 90.2 |
+| Q against I at the TIA inputs (deg) | 80 to 100 | 89.9 | 90.2 | 89.7 | 90.2 | 90.4 |
 | Supply power (mW) | <= 2.8 at tt | 1.71 | | | | |
 | LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.2 | 0.0 |
 | TIA boost loop overshoot (%) | <= 20 | 1.7 | 1.2 | 1.0 | 4.8 | 1.7 |
@@ -71,8 +71,8 @@ everything that failed is listed in `signoff/pending`.
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
 `signoff/pending`. One chain run takes about 2 CPU minutes at one corner and every other bench
-under 30 s. The whole `signoff run` took 3 minutes of wall time (22 CPU minutes) on 8 cores, and
-`.ci/run` about 3.5 minutes.
+under 30 s. The whole `signoff run` took about 3 minutes of wall time (20 to 22 CPU minutes) on 8 cores, and
+`.ci/run` about 3 minutes.
 
 ## Ports
 
