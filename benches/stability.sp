@@ -10,7 +10,7 @@ iib ibias 0 30u
 xtrim t0 t1 t2 trim_pins b0=0 b1=0 b2=1 high={vdd}
 
 * IF SOURCE ADMITTANCE
-* C_rf at its budget of 0.1 pF, since this bench has no RF node to measure.
+* C_rf at its 0.1 pF budget rather than measured.
 .param crf=0.1p
 xring in_ip in_in in_qp in_qn vss mixer_ring length={(1/(2.44e9*crf) - 70)/260*1u}
 
@@ -26,7 +26,8 @@ xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xmixer lnta_out lo lo lo lo lo_bias in_ip in_in in_qp in_qn vss mixer
 rlo lo 0 50
-* The baseband above carries the bias cell's unused output.
+* The baseband here runs from its own 30 uA sink, so the bias cell's baseband output is
+* terminated by a resistor.
 rbb_spare vdd ibias_bb 50k
 
 * STEPS
