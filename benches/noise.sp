@@ -1,9 +1,11 @@
 * hayrick-front noise: LNTA at RF and baseband at IF, each with the mixer equivalent
 .include benches/sources.spice
+.include benches/rf_node.spice
 
-.param lring=15u
 .param seq=1
 .param tia_level=0.35
+* Trim code, set by the trim search that hayrick.noise runs first
+.param b0=0 b1=0 b2=1
 
 * SUPPLY AND REFERENCE
 vvdd vdd 0 {vdd}
@@ -15,16 +17,15 @@ rref iref 0 1meg
 * The source resistor is the only noise source outside the IP, so the script can refer it to 290 K.
 * Behind the switch the TIA input is a noiseless equivalent (its input capacitor, its input
 * resistance to its own level), because noise made after the mixer at RF is not converted to IF.
+* The noise output is the switch current, read through the ammeter as the signal is.
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50
 xwire port rf_in bond_wire
 xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
-xcouple lnta_out rfnode cap_cmim w=36.5u l=36.5u m=1
-egate gate_on lift lo_bias 0 1
-vlift lift 0 {0.75*vdd}
-xswitch rfnode gate_on switch_out vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
+xswitch lnta_out switch_out lo_bias vss held_switch high={0.75*vdd}
 vmon switch_out tia_ip 0
+hsense sense 0 vmon 1
 xtia_input tia_ip vss cap_cmim w=51.64u l=51.64u m=1
 rtia_input tia_ip tia_level 400 noisy=0
 vtia_level tia_level 0 {tia_level}
@@ -37,36 +38,31 @@ iif_ip 0 if_ip dc 0 ac 1 0
 iif_in if_in 0 dc 0 ac 1 0
 iif_qp 0 if_qp dc 0 ac 1 {90*seq}
 iif_qn if_qn 0 dc 0 ac 1 {90*seq}
-xif_ring if_ip if_in if_qp if_qn vss mixer_ring length={lring}
+xif_ring if_ip if_in if_qp if_qn vss mixer_ring
 xif_loads if_oip if_oin if_oqp if_oqn vss if_loads
-xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
-
-* C_RF FROM THE REAL MIXER
-xprobe probe_lo_bias vdd vss rf_node_probe
-eprobe_lo_bias probe_lo_bias 0 lo_bias 0 1
-icrf 0 xprobe.xmixer.rfnode dc 0 ac 1
-
-* SHEET RESISTANCE OF RPPD AT THIS CORNER
-xsheet sheet 0 vss rppd w=1u l=20u b=0 m=1
-isheet 0 sheet 10u
+xtrim trim0 trim1 trim2 trim_pins b0={b0} b1={b1} b2={b2} high={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 op
-let sheet_ohm = (v(sheet) / 10u - 70) / 20
-set sheet_ohm = $&sheet_ohm
 let level = v(if_ip)
 set level = $&level
-ac lin 1 2.44g 2.44g
-let crf = imag(1 / v(xprobe.xmixer.rfnode)) / (2 * pi * 2.44e9)
-let ring_length = (1 / (2.44e9 * crf) - 70) / $sheet_ohm * 1e-6
-let crf_ff = crf * 1e15
-echo "crf_ff = $&crf_ff"
-alterparam lring = $&ring_length
 alterparam tia_level = $level
 reset
+
+* CONTRIBUTORS
+* Every noise generator's output density at the wanted channel, at the third harmonic's sideband
+* that folds onto it, and at the IF, for hayrick.contributors.
+* A one-point noise run makes its spectral plot alone, so it is the current plot.
+noise v(sense) vemf lin 1 2.442g 2.442g 1
+print all > items_rf_fundamental.txt
+noise v(sense) vemf lin 1 7.318g 7.318g 1
+print all > items_rf_third.txt
+noise v(if_oip, if_oin) iif_ip lin 1 2meg 2meg 1
+print all > items_if.txt
+destroy all
 
 * RF around the LO and its odd harmonics, noise referred to the source EMF in V^2/Hz.
 * Each noise sweep makes a spectral plot and then an integrated one; destroying the latter makes
@@ -81,7 +77,7 @@ foreach centre 2.44e9 7.32e9 12.2e9 17.08e9
   ac lin 13 $start $stop
   let gain = mag(i(vmon))^2
   wrdata rf_ac.txt gain
-  noise v(tia_ip) vemf lin 13 $start $stop
+  noise v(sense) vemf lin 13 $start $stop
   destroy $curplot
   let density = inoise_spectrum^2
   wrdata rf_noise.txt density

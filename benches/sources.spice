@@ -32,27 +32,51 @@ rtrim2 drive2 trim2 1k
 .ends trim_pins
 
 * MIXER IF SOURCE ADMITTANCE
-* The switched RF-node capacitance acts as 1/(f_LO C_rf) between adjacent TIA inputs. rppd keeps
-* its thermal noise in .noise.
-.subckt mixer_ring ip in qp qn vss length=15u
+* Each LO cycle the switched RF-node capacitance C_rf carries charge one way round the four TIA
+* inputs, so node k receives f_LO C_rf (v_k-1 - v_k). The lossy part of that is a ring of
+* 2/(f_LO C_rf) between adjacent inputs, whose noise equals the sampled kT/C noise. The rest is a
+* sequence-dependent susceptance of about 1 % of the ring's admittance at tt, which is left out.
+* rppd keeps the ring's thermal noise in .noise; rf_node.spice sets lring from the measured C_rf.
+.param lring=30u
+.subckt mixer_ring ip in qp qn vss length={lring}
 xring1 ip qp vss rppd w=1u l={length} b=0 m=1
 xring2 qp in vss rppd w=1u l={length} b=0 m=1
 xring3 in qn vss rppd w=1u l={length} b=0 m=1
 xring4 qn ip vss rppd w=1u l={length} b=0 m=1
 .ends mixer_ring
 
+* HELD-ON SWITCH
+* The mixer at RF with one switch held at its on level, for .noise and AC. Its gate is fed like
+* the mixer's: from lo_bias, lifted by the LO's high level, through the gate resistor, and held by
+* the LO driver's 50 ohm through the gate capacitor. Sizes follow xschem/mixer.sch.
+.subckt held_switch rf if lo_bias vss high=0.9
+xcouple rf rfnode cap_cmim w=36.5u l=36.5u m=1
+vlift lifted lo_bias {high}
+xgate_resistor lifted gate vss rppd w=0.5u l=12.7u b=0 m=1
+xgate_capacitor gate drive cap_cmim w=25.8u l=25.8u m=1
+rdrive drive vss 50
+xswitch rfnode gate if vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
+.ends held_switch
+
 * RF NODE PROBE
-* The LNTA, mixer and baseband with the LO pins low, for an AC admittance run at the mixer's RF
-* node. Its C_rf then takes in the LNTA output, the coupling capacitor and the wire loads.
-.subckt rf_node_probe lo_bias vdd vss
-rsource port 0 50
+* The LNTA, mixer and baseband with the LO pins low and their own supply and bias, for an AC
+* admittance run at the mixer's RF node (rf_node.spice). C_rf then takes in the LNTA output, the
+* coupling capacitor and the wire loads. The rppd bar gives the sheet resistance at the corner.
+.subckt rf_node_probe vss
+vsupply vdd vss {vdd}
+ireference vss iref 10u
+rreference iref vss 1meg
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+rsource port vss 50
 xwire port rf_in bond_wire
-xlnta rf_in lnta_out lnta_bias vdd vss lnta
-ilnta_bias lnta_bias 0 10u
+xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xmixer lnta_out lo lo lo lo lo_bias if_ip if_in if_qp if_qn vss mixer
-rlo lo 0 50
-xbaseband if_ip if_in if_qp if_qn out_ip out_in out_qp out_qn vss vss vdd bb_bias vdd vss baseband
-ibb_bias bb_bias 0 30u
+rlo lo vss 50
+xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
+xbaseband if_ip if_in if_qp if_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
+xloads out_ip out_in out_qp out_qn vss if_loads
+xsheet sheet vss vss rppd w=1u l=20u b=0 m=1
+isheet vss sheet 10u
 .ends rf_node_probe
 
 * IF LOADS

@@ -1,5 +1,6 @@
 * hayrick-front loop stability: LNTA level loop, TIA boost and bias loops
 .include benches/sources.spice
+.include benches/rf_node.spice
 
 xdut in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias vdd vss baseband
 vdd vdd 0 {vdd}
@@ -10,9 +11,7 @@ iib ibias 0 30u
 xtrim t0 t1 t2 trim_pins b0=0 b1=0 b2=1 high={vdd}
 
 * IF SOURCE ADMITTANCE
-* C_rf at its 0.1 pF budget rather than measured.
-.param crf=0.1p
-xring in_ip in_in in_qp in_qn vss mixer_ring length={(1/(2.44e9*crf) - 70)/260*1u}
+xring in_ip in_in in_qp in_qn vss mixer_ring
 
 * LOADS
 xloads out_ip out_in out_qp out_qn vss if_loads

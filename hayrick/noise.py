@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import spice
+from . import spice, trim
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_K = 290.0
@@ -11,8 +11,11 @@ SOURCE_OHM = 50.0
 LO_HZ = 2.44e9
 BAND_HZ = (1.5e6, 2.5e6)
 HARMONICS = (3, 5, 7)
-# Fundamental conversion of a 25 % four-phase mixer from RF current to i_d = (i_p - i_n)/2.
-MIXER_CONVERSION = 2 * math.sin(math.pi / 4) / math.pi
+# Fundamental conversion of a four-phase 25 % mixer from RF current to i_d = (i_p - i_n)/2: each
+# side takes the first Fourier term of a 25 % window, 2 sin(pi/4)/pi, halved by the mixing, and
+# i_p and i_n carry it with opposite signs.
+MIXER_CONVERSION = math.sqrt(2) / (2 * math.pi)
+IF_HZ = 2e6
 
 
 class Table:
@@ -33,6 +36,13 @@ class Table:
                 share = (frequency - low[0]) / (high[0] - low[0])
                 return low[column] + share * (high[column] - low[column])
         raise spice.DataError(f"{place(self.name, frequency)}: no data there")
+
+    def point(self, frequency, column):
+        """The value of a row at exactly this frequency."""
+        for row in self.rows:
+            if math.isclose(row[0], frequency, rel_tol=1e-9):
+                return row[column]
+        raise spice.DataError(f"{place(self.name, frequency)}: no point there")
 
 
 def place(name, frequency):
@@ -124,22 +134,32 @@ def matched(table, frequency, name):
     raise spice.DataError(f"{name} has no point at {frequency:.9g} Hz, where the noise run has one")
 
 
+def implied_gain_db(rf, baseband):
+    """Gain from the source EMF to the differential output at the IF that the two runs imply."""
+    return 10 * math.log10(MIXER_CONVERSION ** 2 * rf.at(LO_HZ + IF_HZ, 2) * baseband.point(IF_HZ, 2))
+
+
 def main(arguments):
-    if not arguments:
-        raise SystemExit("usage: python3 -m hayrick.noise DECK [DECK ...]")
+    if len(arguments) != 2:
+        raise SystemExit("usage: python3 -m hayrick.noise TRIM_TEMPLATE NOISE_TEMPLATE")
+    trim_template, noise_template = arguments
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
         kelvin = float(os.environ.get("SIGNOFF_TEMP", "")) + 273.15
     except ValueError:
         raise SystemExit("noise: SIGNOFF_TEMP is not a temperature in C") from None
     try:
-        for template in arguments:
-            spice.run(spice.write_deck(template, folder), folder)
-        factor, shares = noise_factor(read_rf(folder), read_baseband(folder), kelvin)
+        code = trim.run_search(trim_template, folder).code
+        spice.run(spice.write_deck(noise_template, folder, prelude=trim.code_commands(code)), folder)
+        rf, baseband = read_rf(folder), read_baseband(folder)
+        factor, shares = noise_factor(rf, baseband, kelvin)
+        gain = implied_gain_db(rf, baseband)
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"noise: {error}") from None
+    print(f"code = {code}")
     for name, share in shares.items():
         print(f"share of F from {name}: {share:.4f}")
+    print(f"implied_gain_db = {gain:.3f}")
     print("estimate from .noise with the mixer equivalent, switches held on, source at 290 K")
     print(f"nf_db = {10 * math.log10(factor):.3f}")
 

@@ -13,7 +13,8 @@ class DataError(ValueError):
     pass
 
 
-ERROR_LINE = re.compile(r"(?m)^(Error\b.*|.*simulation\(s\) aborted.*|.*Simulation interrupted.*)$")
+ERROR_LINE = re.compile(r"(?m)^(Error\b.*|.*simulation\(s\) aborted.*|.*Simulation interrupted.*|\w+\s*=\s*failed\b.*)$")
+FIGURE_LINE = re.compile(r"(?m)^([A-Za-z_]\w*) = ([-+0-9.eE]+)\s*$")
 
 
 def environment_path(name):
@@ -34,16 +35,22 @@ def split_deck(template):
     return circuit, blocks[0].strip("\n") if blocks else ""
 
 
-def write_deck(template, folder, commands=()):
-    """The template with the corner's models and the cells under test, its control block followed by commands."""
+def write_deck(template, folder, commands=(), prelude=(), name=None):
+    """The template with the corner's models and the cells under test.
+
+    prelude runs in a control block of its own ahead of the template's, after any control blocks
+    that the template's includes bring; commands follow the template's own control block.
+    """
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     title = Path(template).read_text().splitlines()[:1] or [""]
     circuit, control = split_deck(template)
     lines = [title[0], f'.include "{header}"', f'.include "{netlist}"', circuit]
+    if prelude:
+        lines += [".control", *prelude, ".endc"]
     if control or commands:
         lines += [".control", control, *commands, ".endc"]
-    deck = Path(folder) / (Path(template).stem + "_run.sp")
+    deck = Path(folder) / ((name or Path(template).stem) + "_run.sp")
     deck.write_text("\n".join(lines + [".end"]) + "\n")
     return deck
 
@@ -89,3 +96,16 @@ def read_table(path, columns):
     if not rows:
         raise DataError(f"{path} holds no data")
     return rows
+
+
+def figures(log):
+    """The "name = number" lines that a deck echoes, in order, each as the text it printed."""
+    found = FIGURE_LINE.findall(log)
+    for name, value in found:
+        try:
+            number = float(value)
+        except ValueError:
+            raise DataError(f"figure {name} is not a number: {value}") from None
+        if not math.isfinite(number):
+            raise DataError(f"figure {name} is not finite: {value}")
+    return found

@@ -99,13 +99,30 @@ def search_commands():
     return lines
 
 
+def run_search(template, folder):
+    """Every code of the template's baseband in one ngspice run, and the code that the search picks."""
+    spice.run(spice.write_deck(template, folder, search_commands()), folder)
+    return search({code: read_response(folder, code) for code in CODES})
+
+
+def code_commands(code):
+    """Control lines that set a deck's trim parameters b0 to b2 to code."""
+    return [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(3)] + ["reset"]
+
+
+def transimpedance_commands():
+    """Control lines that print Z_T at the IF against i_d read by the ammeters at the TIA inputs."""
+    return ["alterparam seq=1", "reset", "ac lin 1 2meg 2meg",
+            "let zt = mag((v(out_ip) - v(out_in)) / ((i(vinput_ip) - i(vinput_in)) / 2))",
+            "let zt_kohm = zt / 1000", 'echo "zt_kohm = $&zt_kohm"']
+
+
 def main(arguments):
     if len(arguments) != 1:
         raise SystemExit("usage: python3 -m hayrick.trim TEMPLATE")
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
-        spice.run(spice.write_deck(arguments[0], folder, search_commands()), folder)
-        result = search({code: read_response(folder, code) for code in CODES})
+        result = run_search(arguments[0], folder)
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"trim: {error}") from None
     for code, value in sorted(result.centres.items()):

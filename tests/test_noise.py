@@ -22,17 +22,21 @@ def test_attenuator_at_358_k_referred_to_290_k():
     assert factor("nf_attenuator_358", 358.0) == pytest.approx(1 + 358.0 / 290.0, rel=0.001)
 
 
-def test_baseband_noise_adds_through_the_conversion(tmp_path):
-    for path in (CASES / "nf_attenuator_290").iterdir():
-        shutil.copy(path, tmp_path)
-    # Baseband noise equal to the source's share at the I output doubles F - 1 + 1.
-    source = 4 * noise.BOLTZMANN * 290 * 50
-    referred = source * 1e-6 * noise.MIXER_CONVERSION ** 2 * 4e10
-    rows = [f"{1.5e6 + step * 0.05e6:.10e} {referred:.10e}" for step in range(21)]
-    (tmp_path / "if_noise.txt").write_text("\n".join(rows) + "\n")
-    value, shares = noise.noise_factor(noise.read_rf(tmp_path), noise.read_baseband(tmp_path), 290.0)
-    assert shares["baseband"] == pytest.approx(1.0, rel=0.001)
-    assert value == pytest.approx(3.0, rel=0.001)
+def test_baseband_noise_through_the_mixer_conversion():
+    # The case's answer was worked by hand with the mixer's 0.2251; 0.450 would give F = 1.5.
+    value, shares = noise.noise_factor(noise.read_rf(CASES / "nf_baseband_known"), noise.read_baseband(CASES / "nf_baseband_known"), 290.0)
+    assert shares["baseband"] == pytest.approx(2.0, rel=0.005)
+    assert value == pytest.approx(3.0, rel=0.005)
+
+
+def test_mixer_conversion_constant():
+    assert noise.MIXER_CONVERSION == pytest.approx(0.2251, abs=0.0001)
+
+
+def test_implied_gain():
+    # |g|^2 = 1e-6 and |Z_T|^2 = 4e10 with 0.2251^2 give 10 log10(2026.4) = 33.07 dB.
+    case = CASES / "nf_baseband_known"
+    assert noise.implied_gain_db(noise.read_rf(case), noise.read_baseband(case)) == pytest.approx(33.07, abs=0.01)
 
 
 def test_missing_input_fails(tmp_path):

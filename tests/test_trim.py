@@ -58,3 +58,8 @@ def test_garbled_table_fails(tmp_path):
     target.write_text("\n".join(lines))
     with pytest.raises(spice.DataError, match="cannot read"):
         trim.read_response(tmp_path, 2)
+
+
+def test_code_commands_set_each_bit():
+    assert trim.code_commands(6) == ["alterparam b0=0", "alterparam b1=1", "alterparam b2=1", "reset"]
+    assert trim.code_commands(1)[:3] == ["alterparam b0=1", "alterparam b1=0", "alterparam b2=0"]

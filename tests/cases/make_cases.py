@@ -40,7 +40,7 @@ def trim_case(folder, centres):
 
 
 # NOISE: a matched resistive attenuator of loss L at temperature T in place of the LNTA
-def noise_case(folder, loss, kelvin):
+def noise_case(folder, loss, kelvin, baseband_noise=0.0):
     source = 4 * BOLTZMANN * kelvin * 50
     rf_noise, rf_gain = [], []
     for centre in [LO_HZ, 3 * LO_HZ, 5 * LO_HZ, 7 * LO_HZ]:
@@ -52,7 +52,7 @@ def noise_case(folder, loss, kelvin):
     write(folder / "rf_noise.txt", ["frequency", "inoise"], rf_noise)
     write(folder / "rf_ac.txt", ["frequency", "gain"], rf_gain)
     frequencies = [1.5e6 + step * 0.05e6 for step in range(21)]
-    write(folder / "if_noise.txt", ["frequency", "onoise"], [[frequency, 0.0] for frequency in frequencies])
+    write(folder / "if_noise.txt", ["frequency", "onoise"], [[frequency, baseband_noise] for frequency in frequencies])
     write(folder / "if_ac_wanted.txt", ["frequency", "wanted"], [[frequency, 4e10] for frequency in frequencies])
     write(folder / "if_ac_image.txt", ["frequency", "image"], [[frequency, 4e-2] for frequency in frequencies])
 
@@ -61,3 +61,7 @@ if __name__ == "__main__":
     trim_case(HERE / "trim_pole", TRIM_CENTRES_MHZ)
     noise_case(HERE / "nf_attenuator_290", 2.0, 290.0)
     noise_case(HERE / "nf_attenuator_358", 2.0, 358.0)
+    # Noiseless LNTA (loss 1) and a known baseband noise, worked by hand: 4 k 290 K 50 ohm is
+    # 8.0078e-19 V^2/Hz, and with |Z_T|^2 = 4e10, |g|^2 = 1e-6 and the mixer's 0.2251^2 = 0.050661
+    # the baseband share is 3.2454e-15 / (4e10 x 0.050661 x 1e-6 x 8.0078e-19) = 2.00, so F = 3.00.
+    noise_case(HERE / "nf_baseband_known", 1.0, 290.0, baseband_noise=3.2454e-15)
