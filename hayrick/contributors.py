@@ -85,6 +85,20 @@ def fractions(items):
     return {name: value / whole for name, value in totals.items()}
 
 
+GROUPS = ((re.compile(r"xtia_[iq]"), "xtia_*"), (re.compile(r"xring\d"), "xring*"),
+          (re.compile(r"xload\..*"), "xload"), (re.compile(r"(\.xm\w*?)[pn]$"), r"\1*"))
+
+
+def grouped(shares):
+    """Shares summed over the I and Q TIAs, the two sides of each TIA, the ring and the whole load."""
+    totals = {}
+    for name, value in shares.items():
+        for pattern, replacement in GROUPS:
+            name = pattern.sub(replacement, name)
+        totals[name] = totals.get(name, 0.0) + value
+    return totals
+
+
 def table(title, shares, unit, rows):
     lines = [f"| {title} | {unit} |", "|---|---|"]
     for name, value in sorted(shares.items(), key=lambda item: -item[1])[:rows]:
@@ -107,7 +121,7 @@ def main(arguments):
     print(f"\nSum {sum(wanted.values()):.3f}\n")
     print(table("Third harmonic at 7.318 GHz", folded, "share of F", 8))
     print(f"\nSum {sum(folded.values()):.3f}\n")
-    print(table("Baseband at 2 MHz", baseband, "share of output", 12))
+    print(table("Baseband at 2 MHz", grouped(baseband), "share of output", 8))
 
 
 if __name__ == "__main__":

@@ -49,3 +49,10 @@ def test_missing_and_garbled_dumps_fail(tmp_path):
         dump(tmp_path, "g.txt", ["onoise_rsrc = 2e-9", "onoise_n.x.m1.nsg13 = oops"])
     with pytest.raises(spice.DataError, match="no noise"):
         contributors.rf_shares(dump(tmp_path, "z.txt", ["onoise_rsrc = 0"]), {}, 300.0)
+
+
+def test_groups_sum_the_halves():
+    shares = {"xif.xtia_i.xm4p": 0.1, "xif.xtia_q.xm4n": 0.2, "xif_ring.xring1": 0.3, "xif_ring.xring3": 0.1,
+              "xif.xload.xmia1": 0.05, "xif.xload.xrd": 0.05, "xif.xtia_i.xm5p": 0.2}
+    groups = contributors.grouped(shares)
+    assert groups == pytest.approx({"xif.xtia_*.xm4*": 0.3, "xif_ring.xring*": 0.4, "xif.xload": 0.1, "xif.xtia_*.xm5*": 0.2})

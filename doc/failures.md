@@ -24,8 +24,20 @@ where they miss a row of the specification.
   needing its saturation voltage plus 0.1 V, do not fit in 1.08 V. The stack keeps 0.036 V at
   ss_cold and loses saturation of the NMOS cascode at ss_hot by 3 mV. Smaller bias drops would
   restore the margin at about 0.3 more in F.
-- **Output capacitance.** The LNTA output carries about 90 fF, nearly the whole of the mixer's
+- **Output capacitance.** The LNTA output carried about 90 fF, nearly the whole of the mixer's
   0.1 pF switched-capacitance budget (see C_rf below).
+- **Cascode noise set by the CG drains (open).** The source node of MP2 carries 147 fF, about
+  90 fF of it from MP1's drain, and that of MN2 100 fF, about 65 fF from MN1. Junctions are a
+  fifth of it. A narrower MP1 gained 0.3 in F; a narrower MN1 gained nothing, because the CG's
+  own noise rises as its gm falls. Beyond that, RN and RP (a quarter of the input conductance)
+  and the headroom set the CG noise.
+- **Active gm-boosting did not pay (not adopted).** A current-reuse inverter driving both CG
+  gates cut the CG, cascode and resistor shares as planned, but its own noise, weighted by the
+  source admittance at rf_in, took their place. It lagged 70 degrees at 2.44 GHz, so the match
+  capacitor had to grow to hold S11, which raised that noise again (doc/noise.md, attempt 3).
+- **rppd capacitance on RF-driven gates.** The rppd model puts half its area capacitance at each
+  end, so the long gate-bias resistors put about 20 fF and 12 fF on the CG gates. A scheme that
+  drives those gates must isolate the bias feeds with a short series resistor.
 
 ## Mixer and bias
 
@@ -43,11 +55,32 @@ where they miss a row of the specification.
 - **Bias termination diodes.** The first common termination, a 2 um / 4 um PMOS diode, needs 1.04 V
   of VSG at 10 uA, so the bias mirrors had no headroom at 1.08 V. Every block now terminates its
   bias input in a 16 um / 2 um diode (0.57 V at ss_cold).
-- **C_rf above its budget (open).** The switched capacitance measured at the RF node is about
-  0.157 pF at tt, of which the LNTA output is about 90 fF and the mixer about 70 fF. The benches
-  size the mixer equivalent from the measured value, so the noise estimate carries the excess.
+- **C_rf above its budget.** The switched capacitance measured at the RF node was about 0.157 pF
+  at tt. Removal tests at ss_hot put 50 fF on the four switches, about 52 fF on the cascodes
+  (mostly their output admittance through the heavily loaded source nodes), 37 fF on the three
+  wire estimates and 8 fF on the rppd sense divider. Narrower switches, smaller cascodes, a
+  quarter-length divider and cascode drains placed against the coupling capacitor brought it to
+  about 115 fF, and a second round brought it down further (signoff/pending holds the figure
+  while it misses 100 fF).
 
 ## Baseband
+
+- **CM sense pair margin.** Its drain-source voltage is a VSG of the load plus a VGS less a VSG of
+  the mirror, which does not follow vdd, so it was smallest at ff_hot (0.044 V). A 5/1 um pair,
+  10/1 um reference device and 80/2 um PMOS mirrors give 0.126 V.
+- **NMOS diodes at ff_hot.** At 85 C and long L their threshold is only 0.13 to 0.15 V, so the
+  devices they feed lost margin (MB2 0.062 V). The mirrors now run at L = 1 um and higher
+  current density, and the worst baseband device keeps 0.106 V.
+- **M4 margin with a longer channel.** M4 at L = 2 um (so that gm4 falls against gm3) kept only
+  0.110 V at ss_cold. A 40 um M1 lowers the M1 gate and gives M4 0.136 V.
+- **Trim reach after halving C.** With the load's currents and node capacitance halved, code 7
+  gave 2.218 MHz at ff_cold, because the 0.2 pF IF load and the MOS parasitics do not scale. The
+  fixed capacitor was retuned for 1.96 MHz at tt, and code 7 gives 2.152 MHz.
+- **Output wiring far above its estimate.** The drawn outputs carry 114 to 130 fF of wiring
+  against the 10 fF estimate, which moved the untrimmed tt centre from 1.96 to 1.73 MHz and left
+  ss_hot at code 0 with 1.83 MHz. The layout was compacted first (load capacitors beside the load
+  devices, 0.2 um tracks; the first drawing carried 280 to 330 fF), and the fixed capacitors CIP
+  to CQN were then made 11.6 um squares in place of 15.1 um, taking the wiring's place.
 
 - **TIA input level.** With the boost device at 40 um the TIA input sat at 0.464 V at ss_cold, above
   the 0.45 V window, and left M1 no margin. The boost device is now 100 um / 1 um at 200 uA, and the
@@ -64,6 +97,18 @@ where they miss a row of the specification.
   its gate area would exceed the node's capacitance budget. The untrimmed spread, 1.56 to
   2.62 MHz, stays inside the trim's reach.
 
+## Layout
+
+- **Thick-oxide marker over the n-well.** Tap strips touched the poly end caps, and Magic took the
+  poly over the n-tap for a varactor and grew ThickGateOx. Rows are now spaced by each generated
+  cell's bounding box.
+- **rppd not recognised.** Magic writes no EXTBlock, and a first fix grew it from poly only, which
+  misses the body drawn on PolyRes. The script now grows EXTBlock over poly and PolyRes.
+- **Via pads at the switch pitch.** A 0.4 um via2 pad came too close to the next strap at the
+  0.51 um column pitch of the 0.13 um switches (M2.b). The pads are 0.3 um now.
+- **M_RE drawn 1 um narrow.** Tcl integer division made 11/2 into 5, which LVS caught. Every size
+  division is done in floating point.
+
 ## Benches
 
 - **Noise spectra read from the wrong plot.** ngspice numbers its plots by analysis, and after a
@@ -76,3 +121,25 @@ where they miss a row of the specification.
 - **Bond wire with no DC path.** The shared bond-wire subcircuit first named its frequency parameter
   `hertz`, which ngspice reserves for the analysis frequency, so the loss resistor was zero at DC
   and no operating point converged. The parameter is now `lo_hz`.
+- **Mixer conversion twice too large in the NF script.** The script used 2 sin(pi/4)/pi = 0.450 from
+  RF current to i_d = (i_p - i_n)/2, the first Fourier term of one 25 % window before the mixing
+  halves it. The real figure is sqrt(2)/(2 pi) = 0.2251, and an ideal four-phase mixer in ngspice
+  gives 0.2244. The baseband share of F had read four times too small, and the unit case could
+  not see it because it built its input from the script's constant. The constant is typed into
+  the case now.
+- **Switched capacitance doubled in the ring.** The ring that stands for C_rf had 1/(f_LO C_rf)
+  between adjacent TIA inputs. Charge moves one way round the ring, so its lossy part is
+  2/(f_LO C_rf).
+- **RF noise read at the wrong place.** The noise bench read v(tia_ip), so noise made in the
+  TIA-input equivalent counted with the impedance of that node. It reads the switch current now.
+- **Gain read low.** chain multiplied a TIA-input current that already carries the switched
+  capacitance's loss by a Z_T read where the ring draws current too. Z_T is read at ammeters
+  between the ring and the TIA inputs, at the code that the trim search picks.
+- **C_rf probe lost under .save.** With the probe's control block shared by include, a deck that
+  keeps only some vectors (.save) lost the probe's nodes and its ring length came out empty. The
+  chain transient no longer carries the probe at all: hayrick.chain reads Z_T on the trim
+  bench's baseband in a run of its own, which also took two basebands and a probe out of the
+  160 ns transient.
+- **Noise plots numbered by analysis.** A one-point noise run with a contributor summary makes its
+  spectral plot alone, so fixed plot names picked the wrong sweep. The deck prints each dump right
+  after its run, and hayrick.contributors refuses a dump at the wrong frequency.

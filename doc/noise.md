@@ -1,0 +1,151 @@
+# Noise
+
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. The
+noise bench runs the LNTA at RF with one mixer switch held on (its current is the output), and the
+baseband at the IF fed through the ring of 2/(f_LO C_rf) that stands for the mixer's switched
+capacitance. hayrick.noise combines the two through the mixer's conversion of sqrt(2)/(2 pi),
+adds the odd LO harmonics (weighted 1/n^2) and the image noise over the image rejection, and
+refers the 50 ohm source to 290 K. The shares below are shares of F, so F = 1 + their sum.
+
+Every table is at ss_hot (ss, 1.08 V, 85 C, wcs passives), the worst corner, on the schematic.
+The per-device tables come from the densities that the noise bench writes for every generator at
+the wanted channel (2.442 GHz), at the third harmonic's sideband that folds onto it (7.318 GHz,
+weighted 1/9) and at the IF (2 MHz), through
+
+    signoff sim signoff/hayrick_front.toml noise --corner ss_hot --out build/noise_table
+    python3 -m hayrick.contributors build/noise_table/spec/noise/ss_hot 85
+
+The LNTA-side share of a device is its density in the switch current over that of the source
+resistor, referred to 290 K. The baseband table gives each group's part of the output noise
+(I and Q, both sides of each TIA and the four ring resistors summed).
+
+## First cut, methods fixed
+
+The first cut with the four measurement repairs of the review (mixer conversion, ring, RF noise
+read as the switch current, Z_T at the TIA inputs and the trimmed code), from commit 3ffa84c:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| NF (dB, estimate) | 8.96 | 7.89 | 10.48 | 7.40 | 9.76 |
+| Trim code | 4 | 4 | 1 | 7 | 5 |
+| Implied gain (dB) | 46.1 | 46.0 | 45.8 | 45.7 | 45.9 |
+
+At ss_hot F = 11.17 = 1 + LNTA 4.46 + harmonics 1.44 + image 0.19 + baseband 4.08, and C_rf is
+165 fF.
+
+| LNTA side at 2.442 GHz | Share of F |
+|---|---|
+| MP1 (PMOS CG) | 1.236 |
+| MP2 (PMOS cascode) | 1.029 |
+| MN1 (NMOS CG) | 0.931 |
+| held-on switch | 0.354 |
+| MN2 (NMOS cascode) | 0.325 |
+| RN | 0.207 |
+| RP | 0.193 |
+| bond wire | 0.102 |
+| RO (output to ref_mid) | 0.059 |
+| sum of all | 4.461 |
+
+| Third harmonic at 7.318 GHz | Share of F |
+|---|---|
+| MP2 | 0.269 |
+| held-on switch | 0.260 |
+| MN2 | 0.133 |
+| MN1 | 0.079 |
+| MP1 | 0.056 |
+| sum of all | 0.839 |
+
+| Baseband at 2 MHz | Part of output noise |
+|---|---|
+| ring (switched C_rf) | 60.8 % |
+| complex load | 13.6 % |
+| boost load M4 | 10.7 % |
+| boost device M3 | 9.1 % |
+| M5 | 5.4 % |
+| M1 | 0.4 % |
+
+The cascodes are noisy because their sources carry the CG devices' drain capacitance. The ring's
+share follows C_rf, and the boost amplifier's share follows C_rf squared, because its voltage
+noise turns into current through the same source admittance.
+
+## Attempts
+
+The three attempts on the LNTA side were itemised at ss_hot in scratch decks, which are not kept:
+the RF half of the noise bench with the cells of each attempt, and the held-on gate copied from
+lo_bias as the first-cut bench did. That copy adds the bias cell's lo_bias sink (bias M12, about
+0.13) which the project bench, whose held-on gate is fed through the gate resistor, does not
+have. The harmonic column is the third harmonic's one sideband over 9.
+
+### Attempt 1: switched capacitance
+
+By removal tests at ss_hot the four switches carried 50 fF of the 165 fF of C_rf, the cascodes
+MN2 and MP2 about 52 fF (mostly their output admittance through the heavily loaded source nodes,
+not junction), the three wire estimates 37 fF and the rppd sense divider about 8 fF. The change
+set was: mixer switches 18 um, MN2 12 um and MP2 24 um with their gate resistors re-centred, the
+sense divider at a quarter of its length, and the LNTA output wire estimate at 8 fF with the
+cascode drains placed against the coupling capacitor. C_rf fell to 115.5 fF and the switch's
+share halved, but the LNTA share did not move.
+
+| Device | 2.44 GHz | 7.32 GHz |
+|---|---|---|
+| MP1 | 1.319 | 0.059 |
+| MP2 | 1.096 | 0.298 |
+| MN1 | 0.954 | 0.082 |
+| MN2 | 0.355 | 0.140 |
+| RN, RP | 0.401 | 0.016 |
+| held-on switch | 0.158 | 0.110 |
+| bias M12 (gate copy) | 0.136 | 0.037 |
+| bond wire | 0.102 | 0.001 |
+| sum of all | 4.655 | 0.776 |
+
+### Attempt 2: cascode source capacitance
+
+The cascode noise is set by the capacitance at the cascode sources, which the CG devices' drains
+dominate (MP1 gives about 90 fF of the 147 fF at dp1, MN1 about 65 fF of the 100 fF at dn1).
+Attempt 1 plus MP1 at 110 um with its replica scaled gave C_rf 114.6 fF and an LNTA share of
+4.36. A narrower MN1 gave nothing more, because the CG's own noise rises as its gm falls. This
+is the sizing now in the schematics.
+
+| Device | 2.44 GHz | 7.32 GHz |
+|---|---|---|
+| MP1 | 1.449 | 0.088 |
+| MN1 | 0.936 | 0.073 |
+| MP2 | 0.716 | 0.250 |
+| MN2 | 0.343 | 0.140 |
+| RN, RP | 0.400 | 0.019 |
+| held-on switch | 0.149 | 0.108 |
+| bias M12 (gate copy) | 0.133 | 0.036 |
+| bond wire | 0.102 | 0.001 |
+| sum of all | 4.361 | 0.750 |
+
+### Attempt 3: active gm-boosting, prototype
+
+A current-reuse inverter (30 um NMOS, 60 um PMOS at 0.13 um) AC-coupled from rf_in drove both CG
+gates, and the stack ran at 1/3.5 of its current, for about 0.56 mW more at tt. The CG, cascode
+and resistor shares fell as planned, but the inverter's own noise took their place: its
+voltage noise is weighted by the source admittance at rf_in, which the larger match capacitor
+needed for S11 raises. Its gain was 3.9 with a 70 degree lag at 2.44 GHz. With the match
+capacitor that holds S11 at every corner the LNTA share was 4.73. With a smaller one it was 3.58,
+but S11 rose to -7.7 dB at ff_cold. It is an architecture change that did not beat the sizing,
+so it was not put in the schematic and not sent for review.
+
+| Device | 2.44 GHz | 7.32 GHz |
+|---|---|---|
+| boost inverter PMOS | 1.586 | 0.040 |
+| boost inverter NMOS | 1.019 | 0.026 |
+| MP1 | 0.613 | 0.045 |
+| MN1 | 0.415 | 0.032 |
+| MP2 | 0.380 | 0.065 |
+| MN2 | 0.157 | 0.030 |
+| bias M12 (gate copy) | 0.110 | 0.031 |
+| sum of all | 4.726 | 0.333 |
+
+### Baseband
+
+Beside the three attempts the baseband's own noise currents were lowered in its scratch decks,
+with the ring set for C_rf = 75 fF and the baseband share referred through 4.6 mS of LNTA
+conversion at ss_hot. The first cut gave 1.65 there. The load and M1 currents were halved with
+the load's node capacitance (the load's noise current follows its transconductances, and the
+centre and bandwidth follow g/C), M5 was made longer, M4 and its mirror went to L = 2 um so that
+gm4 falls against gm3, and M1 was widened to give M4 back its margin at ss_cold. The share fell
+to 1.41, and Z_T at the trimmed code rose from 215 to 423 kohm.
