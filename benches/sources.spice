@@ -50,12 +50,12 @@ xring4 qn ip vss rppd w=1u l={length} b=0 m=1
 * the mixer's: from lo_bias, lifted by the LO's high level, through the gate resistor, and held by
 * the LO driver's 50 ohm through the gate capacitor. Sizes follow xschem/mixer.sch.
 .subckt held_switch rf if lo_bias vss high=0.9
-xcouple rf rfnode cap_cmim w=36.5u l=36.5u m=1
+xcouple rf rfnode cap_cmim w=28.3u l=28.3u m=1
 vlift lifted lo_bias {high}
 xgate_resistor lifted gate vss rppd w=0.5u l=12.7u b=0 m=1
 xgate_capacitor gate drive cap_cmim w=25.8u l=25.8u m=1
 rdrive drive vss 50
-xswitch rfnode gate if vss sg13_lv_nmos w=20u l=0.13u ng=8 m=1
+xswitch rfnode gate if vss sg13_lv_nmos w=17u l=0.13u ng=8 m=1
 .ends held_switch
 
 * RF NODE PROBE

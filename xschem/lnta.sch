@@ -26,24 +26,24 @@ C {lab_pin.sym} 1220 100 0 0 {name=l10 lab=ngate}
 C {lab_pin.sym} 1260 130 0 0 {name=l11 lab=sn}
 C {lab_pin.sym} 1260 100 0 0 {name=l12 lab=vss}
 T {gm for input match} 1270 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN2 l=0.2u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN2 l=0.13u w=10u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 1480 100 0 0 {name=l14 lab=ncas}
 C {lab_pin.sym} 1520 130 0 0 {name=l15 lab=dn1}
 C {lab_pin.sym} 1520 100 0 0 {name=l16 lab=vss}
-T {cascode} 1530 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 100 0 0 {name=MP2 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, short and narrow for C_rf} 1530 145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 100 0 0 {name=MP2 l=0.13u w=20u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 70 0 0 {name=l17 lab=dp1}
 C {lab_pin.sym} 1740 100 0 0 {name=l18 lab=pcas}
 C {lab_pin.sym} 1780 130 0 0 {name=l19 lab=out}
 C {lab_pin.sym} 1780 100 0 0 {name=l20 lab=dp1}
-T {cascode} 1790 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 100 0 0 {name=MP1 l=0.13u w=160u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, narrow for C_rf} 1790 145 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 100 0 0 {name=MP1 l=0.13u w=110u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 70 0 0 {name=l21 lab=sp}
 C {lab_pin.sym} 2000 100 0 0 {name=l22 lab=pgate}
 C {lab_pin.sym} 2040 130 0 0 {name=l23 lab=dp1}
 C {lab_pin.sym} 2040 100 0 0 {name=l24 lab=vdd}
-T {gm for input match} 2050 145 0 0 0.15 0.15 {}
+T {gm for input match, drain C sets MP2 noise} 2050 145 0 0 0.15 0.15 {}
 C {sg13g2_pr/diodevdd_2kv.sym} 200 320 0 0 {name=D1 model=diodevdd_2kv m=1 spiceprefix=X}
 C {lab_pin.sym} 200 290 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 200 350 0 0 {name=l26 lab=rf_in}
@@ -62,10 +62,10 @@ C {sg13g2_pr/cap_cmim.sym} 980 320 0 0 {name=CIN model=cap_cmim w=11.5e-6 l=11.5
 C {lab_pin.sym} 980 290 0 0 {name=l33 lab=rf_in}
 C {lab_pin.sym} 980 350 0 0 {name=l34 lab=vss}
 T {match shunt} 1010 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1240 320 0 0 {name=CWO model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1240 320 0 0 {name=CWO model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1240 290 0 0 {name=l35 lab=out}
 C {lab_pin.sym} 1240 350 0 0 {name=l36 lab=vss}
-T {estimated wire load} 1270 365 0 0 0.15 0.15 {}
+T {estimated wire load, cascodes against the coupling cap} 1270 365 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 320 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1500 290 0 0 {name=l37 lab=sn}
 C {lab_pin.sym} 1500 350 0 0 {name=l38 lab=vss}
@@ -106,14 +106,14 @@ C {sg13g2_pr/rppd.sym} 1760 540 0 0 {name=RT4 w=0.5e-6 l=194e-6 model=rppd body=
 C {lab_pin.sym} 1760 510 0 0 {name=l55 lab=ref_tap}
 C {lab_pin.sym} 1760 570 0 0 {name=l56 lab=vss}
 T {OTA reference string} 1790 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2020 540 0 0 {name=RD1 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 540 0 0 {name=RD1 w=0.5e-6 l=48.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 510 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 2020 570 0 0 {name=l58 lab=out_tap}
-T {sense divider} 2050 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 760 0 0 {name=RD2 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sense divider, short for C_rf} 2050 585 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 760 0 0 {name=RD2 w=0.5e-6 l=48.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 730 0 0 {name=l59 lab=out_tap}
 C {lab_pin.sym} 200 790 0 0 {name=l60 lab=vss}
-T {sense divider} 230 805 0 0 0.15 0.15 {}
+T {sense divider, short for C_rf} 230 805 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 760 0 0 {name=MB0 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 730 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 440 760 0 0 {name=l62 lab=ibias}
@@ -126,34 +126,34 @@ C {lab_pin.sym} 700 760 0 0 {name=l66 lab=ibias}
 C {lab_pin.sym} 740 790 0 0 {name=l67 lab=nb}
 C {lab_pin.sym} 740 760 0 0 {name=l68 lab=vdd}
 T {10 uA copy} 750 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 760 0 0 {name=MB2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 760 0 0 {name=MB2 l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 730 0 0 {name=l69 lab=nb}
 C {lab_pin.sym} 960 760 0 0 {name=l70 lab=nb}
 C {lab_pin.sym} 1000 790 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1000 760 0 0 {name=l72 lab=vss}
-T {long NMOS reference} 1010 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 760 0 0 {name=MB3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long NMOS reference, wide so MB7 runs at low vdss} 1010 805 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 760 0 0 {name=MB3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 730 0 0 {name=l73 lab=pb}
 C {lab_pin.sym} 1220 760 0 0 {name=l74 lab=nb}
 C {lab_pin.sym} 1260 790 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1260 760 0 0 {name=l76 lab=vss}
 T {long NMOS mirror} 1270 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 760 0 0 {name=MB4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 760 0 0 {name=MB4 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 730 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1480 760 0 0 {name=l78 lab=pb}
 C {lab_pin.sym} 1520 790 0 0 {name=l79 lab=pb}
 C {lab_pin.sym} 1520 760 0 0 {name=l80 lab=vdd}
 T {wide for low saturation voltage} 1530 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 760 0 0 {name=MB5 l=1u w=17u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 760 0 0 {name=MB5 l=1u w=68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 730 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1740 760 0 0 {name=l82 lab=pb}
 C {lab_pin.sym} 1780 790 0 0 {name=l83 lab=ncas}
 C {lab_pin.sym} 1780 760 0 0 {name=l84 lab=vdd}
-T {replica current} 1790 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2020 760 0 0 {name=RS w=0.5e-6 l=43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {replica current, wide for headroom under ncas} 1790 805 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2020 760 0 0 {name=RS w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 730 0 0 {name=l85 lab=ncas}
 C {lab_pin.sym} 2020 790 0 0 {name=l86 lab=ngate}
-T {cascode gate step} 2050 805 0 0 0.15 0.15 {}
+T {cascode gate step, MN1 and MB5 margins equal at ss_hot} 2050 805 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 980 0 0 {name=MNR l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 950 0 0 {name=l87 lab=ngate}
 C {lab_pin.sym} 180 980 0 0 {name=l88 lab=ngate}
@@ -176,32 +176,32 @@ C {sg13g2_pr/rppd.sym} 1240 980 0 0 {name=RPC w=0.5e-6 l=58.1e-6 model=rppd body
 C {lab_pin.sym} 1240 950 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1240 1010 0 0 {name=l98 lab=pc_s}
 T {60 times RP} 1270 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 980 0 0 {name=MPC l=0.13u w=2.667u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 980 0 0 {name=MPC l=0.13u w=1.833u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 950 0 0 {name=l99 lab=pc_s}
 C {lab_pin.sym} 1480 980 0 0 {name=l100 lab=pc_g}
 C {lab_pin.sym} 1520 1010 0 0 {name=l101 lab=pc_g}
 C {lab_pin.sym} 1520 980 0 0 {name=l102 lab=vdd}
 T {1/60 of MP1} 1530 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1760 980 0 0 {name=RS2 w=0.5e-6 l=74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 980 0 0 {name=RS2 w=0.5e-6 l=91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 950 0 0 {name=l103 lab=pc_g}
 C {lab_pin.sym} 1760 1010 0 0 {name=l104 lab=pcas}
-T {cascode gate step} 1790 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 980 0 0 {name=MB7 l=2u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode gate step, MP1 and MB7 margins equal at ss_hot} 1790 1025 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 980 0 0 {name=MB7 l=2u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 950 0 0 {name=l105 lab=pcas}
 C {lab_pin.sym} 2000 980 0 0 {name=l106 lab=nb}
 C {lab_pin.sym} 2040 1010 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 2040 980 0 0 {name=l108 lab=vss}
-T {replica and off pull current} 2050 1025 0 0 0.15 0.15 {}
+T {replica and off pull current, wide for low vdss} 2050 1025 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CPC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 1170 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 200 1230 0 0 {name=l110 lab=pcas}
 T {RF ground} 230 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1200 0 0 {name=MB6 l=1u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1200 0 0 {name=MB6 l=1u w=25.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 1170 0 0 {name=l111 lab=vdd}
 C {lab_pin.sym} 440 1200 0 0 {name=l112 lab=pb}
 C {lab_pin.sym} 480 1230 0 0 {name=l113 lab=ota_tail}
 C {lab_pin.sym} 480 1200 0 0 {name=l114 lab=vdd}
-T {OTA tail} 490 1245 0 0 0.15 0.15 {}
+T {OTA tail, wide for low vdss} 490 1245 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 720 1200 0 0 {name=RDA w=0.5e-6 l=108.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1170 0 0 {name=l115 lab=ota_tail}
 C {lab_pin.sym} 720 1230 0 0 {name=l116 lab=ota_sa}
