@@ -1,5 +1,4 @@
 * hayrick-front start-up: supply and reference ramp in 1 us with the LO pins low
-.include netlist/hayrick_front.spice
 .include benches/sources.spice
 
 .param ramp=1u
@@ -22,27 +21,31 @@ rlo_270 lo_270 0 50
 xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
 
 * CHAIN
+* The blocks of hayrick_front at the top level, so that inner nets are probed in each cell.
 * 10 nA into one output lets a latch pick a side.
-xdut rf_in lo_0 lo_90 lo_180 lo_270 trim0 trim1 trim2 iref out_ip out_in out_qp out_qn vdd vss hayrick_front
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xlnta rf_in lnta_out ibias_lnta vdd vss lnta
+xmixer lnta_out lo_0 lo_90 lo_180 lo_270 lo_bias if_ip if_in if_qp if_qn vss mixer
+xbaseband if_ip if_in if_qp if_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
 iimbalance 0 out_ip 10n
 xloads out_ip out_in out_qp out_qn vss if_loads
 
-.save v(vdd) i(vvdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xdut.if_ip) v(xdut.if_in) v(xdut.if_qp) v(xdut.if_qn)
-.save v(xdut.xbaseband.xtia_i.cmfb) v(xdut.xbaseband.xtia_q.cmfb) v(xdut.xlnta.pgate) v(xdut.lo_bias) v(xdut.lnta_out)
+.save v(vdd) i(vvdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+.save v(xbaseband.xtia_i.cmfb) v(xbaseband.xtia_q.cmfb) v(xlnta.pgate) v(lo_bias) v(lnta_out)
 
 .control
 op
 let level_oi = (v(out_ip) + v(out_in)) / 2
 let level_oq = (v(out_qp) + v(out_qn)) / 2
-let level_ii = (v(xdut.if_ip) + v(xdut.if_in)) / 2
-let level_iq = (v(xdut.if_qp) + v(xdut.if_qn)) / 2
+let level_ii = (v(if_ip) + v(if_in)) / 2
+let level_iq = (v(if_qp) + v(if_qn)) / 2
 let level_di = v(out_ip) - v(out_in)
 let level_dq = v(out_qp) - v(out_qn)
-let level_mi = v(xdut.xbaseband.xtia_i.cmfb)
-let level_mq = v(xdut.xbaseband.xtia_q.cmfb)
-let level_pg = v(xdut.xlnta.pgate)
-let level_lb = v(xdut.lo_bias)
-let level_lo = v(xdut.lnta_out)
+let level_mi = v(xbaseband.xtia_i.cmfb)
+let level_mq = v(xbaseband.xtia_q.cmfb)
+let level_pg = v(xlnta.pgate)
+let level_lb = v(lo_bias)
+let level_lo = v(lnta_out)
 let level_idd = i(vvdd)
 let level_vdd = v(vdd)
 
@@ -50,15 +53,15 @@ let level_vdd = v(vdd)
 tran 10n 30u 0 10n
 let late = time * (abs((v(out_ip) + v(out_in)) / 2 - op1.level_oi) gt 0.02)
 let late = max(late, time * (abs((v(out_qp) + v(out_qn)) / 2 - op1.level_oq) gt 0.02))
-let late = max(late, time * (abs((v(xdut.if_ip) + v(xdut.if_in)) / 2 - op1.level_ii) gt 0.02))
-let late = max(late, time * (abs((v(xdut.if_qp) + v(xdut.if_qn)) / 2 - op1.level_iq) gt 0.02))
+let late = max(late, time * (abs((v(if_ip) + v(if_in)) / 2 - op1.level_ii) gt 0.02))
+let late = max(late, time * (abs((v(if_qp) + v(if_qn)) / 2 - op1.level_iq) gt 0.02))
 let late = max(late, time * (abs(v(out_ip) - v(out_in) - op1.level_di) gt 0.02))
 let late = max(late, time * (abs(v(out_qp) - v(out_qn) - op1.level_dq) gt 0.02))
-let late = max(late, time * (abs(v(xdut.xbaseband.xtia_i.cmfb) - op1.level_mi) gt 0.02))
-let late = max(late, time * (abs(v(xdut.xbaseband.xtia_q.cmfb) - op1.level_mq) gt 0.02))
-let late = max(late, time * (abs(v(xdut.xlnta.pgate) - op1.level_pg) gt 0.02))
-let late = max(late, time * (abs(v(xdut.lo_bias) - op1.level_lb) gt 0.02))
-let late = max(late, time * (abs(v(xdut.lnta_out) - op1.level_lo) gt 0.02))
+let late = max(late, time * (abs(v(xbaseband.xtia_i.cmfb) - op1.level_mi) gt 0.02))
+let late = max(late, time * (abs(v(xbaseband.xtia_q.cmfb) - op1.level_mq) gt 0.02))
+let late = max(late, time * (abs(v(xlnta.pgate) - op1.level_pg) gt 0.02))
+let late = max(late, time * (abs(v(lo_bias) - op1.level_lb) gt 0.02))
+let late = max(late, time * (abs(v(lnta_out) - op1.level_lo) gt 0.02))
 let late = max(late, time * (abs(i(vvdd) - op1.level_idd) gt 0.05 * abs(op1.level_idd)))
 let vdd90 = 0.9 * op1.level_vdd
 meas tran rise90 when v(vdd)=$&vdd90 rise=1

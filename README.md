@@ -27,52 +27,79 @@ The IP needs no logic to run. The trim word and the four LO phases are pins, dri
 
 ## Results
 
-Every figure below comes from the schematic (estimated wire loads, junction areas from the kit's
-device wrappers) in the run `signoff run signoff/hayrick_front.toml`, the sign-off configuration
-of kind models. No layout is drawn yet. The noise figure is an estimate from `.noise` with the mixer
-replaced by its small-signal equivalent.
+The baseband (both TIAs and the complex load) is drawn in Magic and every figure below simulates
+its extracted netlist (Magic's capacitance extraction, parallel fingers merged), with the LNTA,
+mixer and bias cell as schematics with estimated wire loads and the kit's junction areas. All come
+from the run `signoff run signoff/hayrick_front.toml` of the sign-off configuration (kind models).
+The noise figure is an estimate from `.noise` with the mixer replaced by its small-signal
+equivalent.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 40 | 43.3 | 43.6 | **39.4** | 42.4 | 42.6 |
-| Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 8.8 | 7.8 | **10.4** | 7.3 | **9.5** |
-| S11, 2.40 to 2.48 GHz (dB) | <= -9 | -21.2 | -21.7 | -29.3 | -16.4 | -20.4 |
-| Image rejection after trim (dB) | >= 10 | 15.5 | 15.4 | 14.9 | 15.2 | 15.6 |
-| Trimmed centre (MHz) | 1.8 to 2.2 | 2.00 | 1.94 | 2.09 | 2.14 | 1.96 |
-| Untrimmed centre, code 4 (MHz) | report | 2.00 | 1.94 | 1.57 | 2.64 | 2.11 |
-| Switched capacitance at the RF node (fF) | <= 100 (budget) | **157** | **162** | **165** | **152** | **151** |
-| I/Q common-mode loop gain (dB) | <= -10 | -17.1 | -19.8 | -16.8 | -17.2 | -14.2 |
-| Q against I at the TIA inputs (deg) | 80 to 100 | 89.9 | 90.2 | 89.7 | 90.2 | 90.4 |
-| Supply power (mW) | <= 2.8 at tt | 1.71 | | | | |
-| LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.2 | 0.0 |
-| TIA boost loop overshoot (%) | <= 20 | 1.7 | 1.2 | 1.0 | 4.8 | 1.7 |
-| TIA bias loop overshoot (%) | <= 20 | 0.4 | 0.3 | 0.3 | 0.4 | 0.3 |
-| Start-up (us) | <= 20 | 4.8 | 6.6 | 7.1 | 3.3 | 3.5 |
+| Conversion gain (dB) | >= 40 | 51.3 | 51.5 | 50.8 | 51.1 | 50.9 |
+| Gain implied by the noise bench (dB, for comparison) | | 51.8 | 51.9 | 51.3 | 51.2 | 51.3 |
+| Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 8.13 | 7.22 | **9.60** | 6.70 | 8.90 |
+| S11, 2.40 to 2.48 GHz (dB) | <= -9 | -24.5 | -27.1 | -23.7 | -18.6 | -23.0 |
+| Image rejection after trim (dB) | >= 10 | 15.6 | 15.5 | 15.4 | 15.0 | 15.6 |
+| Trim code picked | | 4 | 3 | 1 | 7 | 5 |
+| Trimmed centre (MHz) | 1.8 to 2.2 | 1.93 | 1.95 | 1.95 | 2.18 | 2.00 |
+| Untrimmed centre, code 4 (MHz) | report | 1.93 | 1.77 | 1.49 | 2.59 | 2.11 |
+| Switched capacitance at the RF node (fF) | <= 100 (project row) | 94.6 | 97.1 | 98.0 | 91.3 | 90.8 |
+| I/Q common-mode loop gain (dB) | <= -10 | -15.5 | -16.9 | -15.2 | -14.6 | -13.6 |
+| Q against I at the TIA inputs (deg) | 80 to 100 | 89.6 | 89.2 | 90.0 | 90.0 | 89.7 |
+| Supply power (mW) | <= 2.8 at tt | 1.67 | | | | |
+| LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| TIA boost loop overshoot (%) | <= 20 | 7.9 | 9.8 | 6.1 | 11.4 | 6.0 |
+| TIA bias loop overshoot (%) | <= 20 | 0.8 | 0.8 | 0.7 | 0.8 | 0.7 |
+| Start-up (us) | <= 20 | 5.2 | 6.9 | 7.6 | 3.6 | 3.9 |
+| Smallest margin beyond saturation (V) | >= 0.1 (project row) | **-0.076** | **-0.090** | **-0.121** | **0.004** | **-0.038** |
 
-The 20-sample mismatch runs at tt give a worst image rejection of 14.9 dB and a worst
-common-mode loop gain of -16.9 dB. The switched capacitance is the project's own row, which holds
-the noise budget's 0.1 pF on the RF node and the LNTA output together. Figures in bold miss their limit and stand in `signoff/pending`
-with their reasons, as do the parts of the specification that are not built yet (the model, the
-layout, the planted faults, the datasheet and the crossing runs). The chain bench also prints the
-RF-to-TIA conversion (0.96 mS at tt), the baseband transimpedance at 2 MHz (152 kohm at tt), the
-switched capacitance at the mixer's RF node (157 fF at tt) and the largest switch VGS of the run
-(1.12 V at tt, 1.23 V at ff_cold).
+The LNTA level loop's step response is monotonic. A 60 us scratch run of the stability deck at
+ss_cold moved the PMOS gate by less than 1 uV after 6 us, so the bench's 6 us window holds its
+settled value.
+
+The 20-sample mismatch runs at tt give a worst image rejection of 13.6 dB and a worst
+common-mode loop gain of -14.5 dB. The chain bench also prints the RF-to-TIA conversion
+(0.87 mS at tt), the baseband transimpedance at 2 MHz (422 kohm at tt) and the largest switch VGS
+of the run (1.10 V at tt, 1.21 V at ff_cold). The gain that the noise bench's two runs imply
+lies within 0.5 dB of chain's at every corner. Figures in bold miss their limit and stand in
+`signoff/pending` with their reasons, as do the parts of the specification that are not built
+yet (the model, its records and fault, the datasheet and the redrawn schematics). The noise
+figure misses at ss_hot after three recorded attempts (doc/noise.md). The margin row misses in
+the LNTA stack, which cannot give four devices 0.1 V each in 1.08 V, and in the lo_bias
+generator (doc/failures.md). Every baseband device keeps 0.106 V or more.
+
+The drawn baseband is 333 x 370 um (doc/baseband_layout.png). `signoff run
+signoff/baseband.toml` (kind analog) holds its DRC, its LVS and the common-mode loop gain on
+Magic's extraction as it is, and ends SIGNOFF PASS. The crossing corners are recorded in
+doc/crossings.md.
+
+Two planted faults guard the built parts. `lnta_ota_inputs_swapped` exchanges the taps at the
+input pair of the LNTA level loop's OTA, which latches the loop and fails the start-up row at
+every corner. `missing_via` drops a via on a gate of the cross-coupled quad, which fails LVS of
+the drawn baseband.
 
 ## Using it
 
-The sign-off tool `signoff` is needed, with ngspice, xschem and the ihp-sg13g2 kit under
-`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`.
+The sign-off tool `signoff` is needed, with ngspice, xschem, Magic, KLayout, netgen and the
+ihp-sg13g2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make chain` | Netlists the schematics and runs the whole chain at the typical corner |
-| `make test` | Runs the unit tests and then `signoff run signoff/hayrick_front.toml`, whole |
+| `make` | Netlists the schematics, draws the baseband and extracts it |
+| `make chain` | Runs the whole chain at the typical corner |
+| `make test` | Runs the unit tests, then `signoff run` on signoff/baseband.toml and signoff/hayrick_front.toml, whole |
+| `make layout-plot` | Writes doc/baseband_layout.png from the drawn baseband |
+| `make crossings` | Runs every bench at the crossing corners of crossings/crossings.toml (outside CI) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
-`signoff/pending`. One chain run takes about 2 CPU minutes at one corner and every other bench
-under 30 s. The whole `signoff run` took about 3 minutes of wall time (20 to 22 CPU minutes) on 8 cores, and
-`.ci/run` about 3 minutes.
+`signoff/pending`. A chain run takes about 14 CPU minutes at one corner on the extracted
+baseband, the stability run about 8, and the other benches 1 to 5. The whole `signoff run
+signoff/hayrick_front.toml` took 34 minutes of wall time and 181 CPU minutes on 8 cores, while
+the crossing runs shared the machine, and `signoff run signoff/baseband.toml` about one minute.
+That is above the 30 minutes that CI aims at, mostly because the chain transient and the stability
+run carry the extracted baseband.
 
 ## Ports
 
@@ -95,7 +122,9 @@ the TIA inputs of I+, Q+, I- and Q-, so Q leads I by 90 degrees for the wanted c
 | `xschem/` | Leaf cells and their symbols: lnta, mixer, tia, cgm_load, bias |
 | `netlist/` | Hand-written levels above them: baseband, hayrick_front |
 | `benches/` | ngspice testbenches, one per bench of the locked limits, and their shared sources |
-| `hayrick/` | Trim-code search and NF-combining script |
-| `tests/` | Unit tests; `tests/cases/` holds their inputs, written by `tests/cases/make_cases.py` |
-| `signoff/` | Sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review table and design failures |
+| `layout/` | Magic script of the baseband layout and its plot |
+| `hayrick/` | Trim-code search, NF-combining script, chain gain, noise contributors, saturation margins, finger merge |
+| `tests/` | Unit tests; `tests/cases/` holds their inputs, written by `tests/cases/make_cases.py`; `tests/faults/` the planted faults |
+| `signoff/` | Sign-off configurations, the locked limits and the open items |
+| `crossings/` | Configuration of the crossing corners, kept out of sign-off |
+| `doc/` | Design review, design failures, noise tables, crossings, layout plot |

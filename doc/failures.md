@@ -15,15 +15,23 @@ where they miss a row of the specification.
 - **Level loop phase margin.** The decoupled mid-supply reference added a pole-zero pair near
   crossover (49 degrees, 23 % overshoot). A 20 kohm lead resistor in series with the 20 pF gate
   capacitor, with 2 pF directly on the gate as RF ground, gives 94 degrees or more.
-- **Noise factor above its budget (open).** F of the LNTA with bond wire and bias resistors is 4.0
-  at tt and 5.1 at ss_hot against the plan's 2.9 and 3.5. The transistors contribute most of it.
-  Halving the cascodes (4.21 to 4.06), moving the PMOS cascode body to vdd (4.24), halving the CG
-  widths (4.06) and a longer CG channel (4.51) did not close it. Active gm-boosting of the CG gates
-  is the remaining lever.
-- **Saturation margin at ss_cold (open).** Two 0.15 V bias drops and four stacked devices, each
-  needing its saturation voltage plus 0.1 V, do not fit in 1.08 V. The stack keeps 0.036 V at
-  ss_cold and loses saturation of the NMOS cascode at ss_hot by 3 mV. Smaller bias drops would
-  restore the margin at about 0.3 more in F.
+- **Noise figure at ss_hot (open, three attempts).** With the methods fixed the first cut read
+  10.48 dB at ss_hot. Cutting C_rf (attempt 1), MP1's drain capacitance at the cascode source
+  (attempt 2) and the baseband's noise currents brought it to 9.60 dB, and active gm-boosting of
+  the CG gates (attempt 3) lost to its own inverter noise. The complementary CG stage still gives
+  4.25 of F at ss_hot, and the row stays unmet there with the analysis in doc/noise.md.
+- **Saturation margin of the stack (open).** The stack is RP, MP1, MP2, MN2, MN1 and RN in series.
+  At ss_hot the two bias drops take 0.29 V and the four saturation voltages 0.77 V, so 0.1 V on
+  each device needs 1.46 V against 1.08 V. Even at the weak-inversion floor of vdss (about
+  0.14 V at 85 C) the four devices need 0.96 V, which leaves 0.12 V for RN and RP together. The
+  cascode-bias devices share the same headroom (MN1 with MB5 under ncas, MP1 with MB7 over pcas,
+  and pcas sits at 0.08 to 0.12 V at the slow corners). Smaller drops would let RN and RP take more
+  of the input current and add their noise, so the stack is sized to share the shortfall, and the
+  worst device keeps -0.055 V at ss_hot (signoff/pending has each figure).
+- **Cascode at minimum length.** MN2 at 0.13 um saves switched capacitance and saturation voltage
+  but needs about 0.05 V more gate drive, which comes out of MN1 and MB5. It was kept for C_rf.
+- **Wider bias diode lost its own margin.** Widening MB2 to lower MB7's saturation voltage dropped
+  MB2 to 0.089 V at ff_hot, because a diode's margin is VGS less vdss. MB2 is 6 um and MB7 3.75 um.
 - **Output capacitance.** The LNTA output carried about 90 fF, nearly the whole of the mixer's
   0.1 pF switched-capacitance budget (see C_rf below).
 - **Cascode noise set by the CG drains (open).** The source node of MP2 carries 147 fF, about
@@ -48,7 +56,15 @@ where they miss a row of the specification.
 - **Replica gate headroom at ss_cold.** The replica switch gate reached 0.92 V and left its PMOS
   feed 0.03 V. A wide, low-density replica switch and a weak-inversion PMOS mirror give 0.107 V.
 - **Switch on-resistance.** 16 um switches reached 173 ohm at ss_hot. 20 um switches with 1 pF gate
-  capacitors reach 129 ohm.
+  capacitors reached 129 ohm. Once the TIA input level rose with the baseband's new sizes, 18 um
+  read 140 ohm and 16 um 161 ohm, so the switches are 17 um (150 ohm at ss_hot, 81 ohm at
+  ss_cold).
+- **lo_bias generator below the margin (open).** M10 enables the supply-tracking branch and works
+  in triode by design: saturated, its own gate drive would set the branch current in place of R1
+  and lo_bias would lose its vdd/4 tracking. M12 sinks from lo_bias, which sits at 0.11 V at
+  ff_hot by its definition (channel level plus a replica VGS less vdd/4), and M9, the replica
+  switch, has a VGS of 0.11 V there. A denser replica would lift both, but it raises lo_bias and
+  the peak switch VGS by the same step and changes the switch timing, so it is left open.
 - **lo_bias offset.** The sink mirror's drain-voltage mismatch and the enable device's drop put
   lo_bias 37 mV low at ff. A wider enable device and a trimmed subtraction resistor hold it within
   12 mV.

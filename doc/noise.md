@@ -104,7 +104,9 @@ The cascode noise is set by the capacitance at the cascode sources, which the CG
 dominate (MP1 gives about 90 fF of the 147 fF at dp1, MN1 about 65 fF of the 100 fF at dn1).
 Attempt 1 plus MP1 at 110 um with its replica scaled gave C_rf 114.6 fF and an LNTA share of
 4.36. A narrower MN1 gave nothing more, because the CG's own noise rises as its gm falls. This
-is the sizing now in the schematics.
+sizing went into the schematics, and a later round for C_rf and the saturation margins (17 um
+switches, a 1.2 pF coupling capacitor, smaller cascodes, denser bias devices) left the LNTA
+share at 4.25.
 
 | Device | 2.44 GHz | 7.32 GHz |
 |---|---|---|
@@ -149,3 +151,62 @@ the load's node capacitance (the load's noise current follows its transconductan
 centre and bandwidth follow g/C), M5 was made longer, M4 and its mirror went to L = 2 um so that
 gm4 falls against gm3, and M1 was widened to give M4 back its margin at ss_cold. The share fell
 to 1.41, and Z_T at the trimmed code rose from 215 to 423 kohm.
+
+## Result
+
+With attempts 1 and 2 and the baseband's changes in the schematics, and the baseband drawn and
+extracted, the noise bench of the sign-off run gives:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| NF (dB, estimate) | 8.13 | 7.22 | 9.60 | 6.70 | 8.90 |
+| LNTA share | 3.01 | 2.32 | 4.25 | 2.06 | 3.74 |
+| Harmonics share | 0.86 | 0.67 | 1.17 | 0.61 | 1.06 |
+| Image share | 0.13 | 0.11 | 0.18 | 0.11 | 0.16 |
+| Baseband share | 1.50 | 1.18 | 2.52 | 0.90 | 1.81 |
+| C_rf (fF) | 94.6 | 97.1 | 98.0 | 91.3 | 90.8 |
+
+The noise figure is met at four corners and misses at ss_hot by 0.6 dB (F = 9.12 against 7.94),
+after three recorded attempts. At ss_hot the LNTA side is now:
+
+| LNTA side at 2.442 GHz | Share of F |
+|---|---|
+| MP1 | 1.399 |
+| MN1 | 1.023 |
+| MP2 | 0.748 |
+| MN2 | 0.296 |
+| RN | 0.205 |
+| RP | 0.196 |
+| held-on switch | 0.148 |
+| bond wire | 0.102 |
+| RO | 0.072 |
+| sum of all | 4.247 |
+
+| Third harmonic at 7.318 GHz | Share of F |
+|---|---|
+| MP2 | 0.249 |
+| MN2 | 0.122 |
+| held-on switch | 0.109 |
+| MN1 | 0.089 |
+| MP1 | 0.077 |
+| sum of all | 0.698 |
+
+The extracted baseband's devices are renumbered, so its split is read on the schematic
+(`signoff sim signoff/hayrick_front.toml noise --corner ss_hot --schematic`, NF 9.61 dB):
+
+| Baseband at 2 MHz | Part of output noise |
+|---|---|
+| ring (switched C_rf) | 68.0 % |
+| complex load | 12.2 % |
+| boost device M3 | 7.7 % |
+| boost load M4 | 6.5 % |
+| M5 | 5.0 % |
+| M1 | 0.4 % |
+
+What is left at ss_hot is the complementary CG stage itself. Its CG devices and cascodes give
+3.5 of the 4.25, at a conversion of 4.3 mS per volt of EMF against the 7.67 mS that a matched
+85 ohm input allows, because RN and RP take a quarter of the input current. The ring (the
+switched C_rf's kT/C noise) is two thirds of the baseband share and follows C_rf over the square
+of that conversion. Closing the last 1.2 of F needs either a larger conversion (bias feeds that
+shunt less of the input, which needs headroom the 1.08 V stack does not have) or a CG stage with
+less excess noise, which is an architecture change for a later review.
