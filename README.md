@@ -95,11 +95,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
 `signoff/pending`. A chain run takes about 14 CPU minutes at one corner on the extracted
-baseband, the stability run about 8, and the other benches 1 to 5. The whole `signoff run
-signoff/hayrick_front.toml` took 34 minutes of wall time and 181 CPU minutes on 8 cores, while
-the crossing runs shared the machine, and `signoff run signoff/baseband.toml` about one minute.
-That is above the 30 minutes that CI aims at, mostly because the chain transient and the stability
-run carry the extracted baseband.
+baseband, the stability run about 8, and the other benches 1 to 5. In a fresh clone with an
+empty HOME, `.ci/run` took 29 minutes of wall time and 190 CPU minutes on 8 cores, of which
+`signoff run signoff/baseband.toml` took about one minute.
 
 ## Ports
 

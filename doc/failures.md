@@ -156,6 +156,14 @@ where they miss a row of the specification.
   chain transient no longer carries the probe at all: hayrick.chain reads Z_T on the trim
   bench's baseband in a run of its own, which also took two basebands and a probe out of the
   160 ns transient.
+- **Start-up operating point at ss_cold (open).** With the extracted baseband the start-up
+  bench's operating point at ss_cold converges only through ngspice's transient fallback, which
+  signoff notes, and at the other corners through gmin stepping. The transient from zero then
+  settles within 20 mV of every level of that point, so the row stands on it, but a plain DC
+  solution at ss_cold is still open.
+- **Inner probes of a drawn cell.** The start-up bench read the M5 gates as
+  v(xdut.xbaseband.xtia_i.cmfb) through hayrick_front, which the extracted netlist does not have.
+  The bench now places the four blocks at its top level, so signoff maps each cell's inner nets.
 - **Noise plots numbered by analysis.** A one-point noise run with a contributor summary makes its
   spectral plot alone, so fixed plot names picked the wrong sweep. The deck prints each dump right
   after its run, and hayrick.contributors refuses a dump at the wrong frequency.
