@@ -4,282 +4,406 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RN w=4e-6 l=7.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 70 0 0 {name=l1 lab=sn}
-C {lab_pin.sym} 200 130 0 0 {name=l2 lab=vss}
-T {0.15 V bias drop} 230 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 460 100 0 0 {name=RP w=4e-6 l=7.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 70 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 460 130 0 0 {name=l4 lab=sp}
-T {0.15 V bias drop} 490 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 100 0 0 {name=CN model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 70 0 0 {name=l5 lab=rf_in}
-C {lab_pin.sym} 720 130 0 0 {name=l6 lab=sn}
-T {5 pF RF coupling} 750 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 980 100 0 0 {name=CP model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 70 0 0 {name=l7 lab=rf_in}
-C {lab_pin.sym} 980 130 0 0 {name=l8 lab=sp}
-T {5 pF RF coupling} 1010 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=MN1 l=0.13u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 70 0 0 {name=l9 lab=dn1}
-C {lab_pin.sym} 1220 100 0 0 {name=l10 lab=ngate}
-C {lab_pin.sym} 1260 130 0 0 {name=l11 lab=sn}
-C {lab_pin.sym} 1260 100 0 0 {name=l12 lab=vss}
-T {gm for input match} 1270 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN2 l=0.13u w=10u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 0 {name=l13 lab=out}
-C {lab_pin.sym} 1480 100 0 0 {name=l14 lab=ncas}
-C {lab_pin.sym} 1520 130 0 0 {name=l15 lab=dn1}
-C {lab_pin.sym} 1520 100 0 0 {name=l16 lab=vss}
-T {cascode, short and narrow for C_rf} 1530 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 100 0 0 {name=MP2 l=0.13u w=20u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 70 0 0 {name=l17 lab=dp1}
-C {lab_pin.sym} 1740 100 0 0 {name=l18 lab=pcas}
-C {lab_pin.sym} 1780 130 0 0 {name=l19 lab=out}
-C {lab_pin.sym} 1780 100 0 0 {name=l20 lab=dp1}
-T {cascode, narrow for C_rf} 1790 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 100 0 0 {name=MP1 l=0.13u w=110u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 70 0 0 {name=l21 lab=sp}
-C {lab_pin.sym} 2000 100 0 0 {name=l22 lab=pgate}
-C {lab_pin.sym} 2040 130 0 0 {name=l23 lab=dp1}
-C {lab_pin.sym} 2040 100 0 0 {name=l24 lab=vdd}
-T {gm for input match, drain C sets MP2 noise} 2050 145 0 0 0.15 0.15 {}
-C {sg13g2_pr/diodevdd_2kv.sym} 200 320 0 0 {name=D1 model=diodevdd_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 200 290 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 200 350 0 0 {name=l26 lab=rf_in}
-C {lab_pin.sym} 170 320 0 0 {name=l27 lab=vss}
-T {pad ESD} 230 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/diodevss_2kv.sym} 460 320 0 0 {name=D2 model=diodevss_2kv m=1 spiceprefix=X}
-C {lab_pin.sym} 430 320 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} 460 290 0 0 {name=l29 lab=rf_in}
-C {lab_pin.sym} 460 350 0 0 {name=l30 lab=vss}
-T {pad ESD} 490 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 720 320 0 0 {name=CPAD model=cparasitic C=65f spiceprefix=X}
-C {lab_pin.sym} 720 290 0 0 {name=l31 lab=rf_in}
-C {lab_pin.sym} 720 350 0 0 {name=l32 lab=vss}
-T {estimated pad capacitance} 750 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 980 320 0 0 {name=CIN model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 290 0 0 {name=l33 lab=rf_in}
-C {lab_pin.sym} 980 350 0 0 {name=l34 lab=vss}
-T {match shunt} 1010 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1240 320 0 0 {name=CWO model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1240 290 0 0 {name=l35 lab=out}
-C {lab_pin.sym} 1240 350 0 0 {name=l36 lab=vss}
-T {estimated wire load, cascodes against the coupling cap} 1270 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 320 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1500 290 0 0 {name=l37 lab=sn}
-C {lab_pin.sym} 1500 350 0 0 {name=l38 lab=vss}
-T {estimated wire load} 1530 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1760 320 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1760 290 0 0 {name=l39 lab=sp}
-C {lab_pin.sym} 1760 350 0 0 {name=l40 lab=vss}
-T {estimated wire load} 1790 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2020 320 0 0 {name=RO w=0.5e-6 l=28.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 290 0 0 {name=l41 lab=out}
-C {lab_pin.sym} 2020 350 0 0 {name=l42 lab=ref_mid}
-T {15 kohm DC load} 2050 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 540 0 0 {name=RM1 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 510 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 200 570 0 0 {name=l44 lab=ref_mid}
-T {vdd/2 reference} 230 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 460 540 0 0 {name=RM2 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 510 0 0 {name=l45 lab=ref_mid}
-C {lab_pin.sym} 460 570 0 0 {name=l46 lab=vss}
-T {vdd/2 reference} 490 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 540 0 0 {name=CREF model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 510 0 0 {name=l47 lab=ref_mid}
-C {lab_pin.sym} 720 570 0 0 {name=l48 lab=vss}
-T {reference decoupling} 750 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 980 540 0 0 {name=RT1 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 510 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 980 570 0 0 {name=l50 lab=ref_1}
-T {OTA reference string} 1010 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1240 540 0 0 {name=RT2 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 510 0 0 {name=l51 lab=ref_1}
-C {lab_pin.sym} 1240 570 0 0 {name=l52 lab=ref_2}
-T {OTA reference string} 1270 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 540 0 0 {name=RT3 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 510 0 0 {name=l53 lab=ref_2}
-C {lab_pin.sym} 1500 570 0 0 {name=l54 lab=ref_tap}
-T {OTA reference string} 1530 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1760 540 0 0 {name=RT4 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 510 0 0 {name=l55 lab=ref_tap}
-C {lab_pin.sym} 1760 570 0 0 {name=l56 lab=vss}
-T {OTA reference string} 1790 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2020 540 0 0 {name=RD1 w=0.5e-6 l=48.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 510 0 0 {name=l57 lab=out}
-C {lab_pin.sym} 2020 570 0 0 {name=l58 lab=out_tap}
-T {sense divider, short for C_rf} 2050 585 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 760 0 0 {name=RD2 w=0.5e-6 l=48.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 730 0 0 {name=l59 lab=out_tap}
-C {lab_pin.sym} 200 790 0 0 {name=l60 lab=vss}
-T {sense divider, short for C_rf} 230 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 760 0 0 {name=MB0 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 730 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 440 760 0 0 {name=l62 lab=ibias}
-C {lab_pin.sym} 480 790 0 0 {name=l63 lab=ibias}
-C {lab_pin.sym} 480 760 0 0 {name=l64 lab=vdd}
-T {termination, 0.57 V VSG at ss_cold} 490 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 760 0 0 {name=MB1 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 730 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 700 760 0 0 {name=l66 lab=ibias}
-C {lab_pin.sym} 740 790 0 0 {name=l67 lab=nb}
-C {lab_pin.sym} 740 760 0 0 {name=l68 lab=vdd}
-T {10 uA copy} 750 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 760 0 0 {name=MB2 l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 730 0 0 {name=l69 lab=nb}
-C {lab_pin.sym} 960 760 0 0 {name=l70 lab=nb}
-C {lab_pin.sym} 1000 790 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 1000 760 0 0 {name=l72 lab=vss}
-T {long NMOS reference, wide so MB7 runs at low vdss} 1010 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 760 0 0 {name=MB3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 730 0 0 {name=l73 lab=pb}
-C {lab_pin.sym} 1220 760 0 0 {name=l74 lab=nb}
-C {lab_pin.sym} 1260 790 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 1260 760 0 0 {name=l76 lab=vss}
-T {long NMOS mirror} 1270 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 760 0 0 {name=MB4 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 730 0 0 {name=l77 lab=vdd}
-C {lab_pin.sym} 1480 760 0 0 {name=l78 lab=pb}
-C {lab_pin.sym} 1520 790 0 0 {name=l79 lab=pb}
-C {lab_pin.sym} 1520 760 0 0 {name=l80 lab=vdd}
-T {wide for low saturation voltage} 1530 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 760 0 0 {name=MB5 l=1u w=68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 730 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 1740 760 0 0 {name=l82 lab=pb}
-C {lab_pin.sym} 1780 790 0 0 {name=l83 lab=ncas}
-C {lab_pin.sym} 1780 760 0 0 {name=l84 lab=vdd}
-T {replica current, wide for headroom under ncas} 1790 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2020 760 0 0 {name=RS w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 730 0 0 {name=l85 lab=ncas}
-C {lab_pin.sym} 2020 790 0 0 {name=l86 lab=ngate}
-T {cascode gate step, MN1 and MB5 margins equal at ss_hot} 2050 805 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 980 0 0 {name=MNR l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 950 0 0 {name=l87 lab=ngate}
-C {lab_pin.sym} 180 980 0 0 {name=l88 lab=ngate}
-C {lab_pin.sym} 220 1010 0 0 {name=l89 lab=rep_s}
-C {lab_pin.sym} 220 980 0 0 {name=l90 lab=vss}
-T {1/30 of MN1} 230 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 460 980 0 0 {name=RREP w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 950 0 0 {name=l91 lab=rep_s}
-C {lab_pin.sym} 460 1010 0 0 {name=l92 lab=vss}
-T {30 times RN} 490 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 980 0 0 {name=CNG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 950 0 0 {name=l93 lab=ngate}
-C {lab_pin.sym} 720 1010 0 0 {name=l94 lab=vss}
-T {RF ground} 750 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 980 980 0 0 {name=CNC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 980 950 0 0 {name=l95 lab=ncas}
-C {lab_pin.sym} 980 1010 0 0 {name=l96 lab=vss}
-T {RF ground} 1010 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1240 980 0 0 {name=RPC w=0.5e-6 l=58.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 950 0 0 {name=l97 lab=vdd}
-C {lab_pin.sym} 1240 1010 0 0 {name=l98 lab=pc_s}
-T {60 times RP} 1270 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 980 0 0 {name=MPC l=0.13u w=1.833u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 950 0 0 {name=l99 lab=pc_s}
-C {lab_pin.sym} 1480 980 0 0 {name=l100 lab=pc_g}
-C {lab_pin.sym} 1520 1010 0 0 {name=l101 lab=pc_g}
-C {lab_pin.sym} 1520 980 0 0 {name=l102 lab=vdd}
-T {1/60 of MP1} 1530 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1760 980 0 0 {name=RS2 w=0.5e-6 l=91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1760 950 0 0 {name=l103 lab=pc_g}
-C {lab_pin.sym} 1760 1010 0 0 {name=l104 lab=pcas}
-T {cascode gate step, MP1 and MB7 margins equal at ss_hot} 1790 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 980 0 0 {name=MB7 l=2u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 950 0 0 {name=l105 lab=pcas}
-C {lab_pin.sym} 2000 980 0 0 {name=l106 lab=nb}
-C {lab_pin.sym} 2040 1010 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 2040 980 0 0 {name=l108 lab=vss}
-T {replica and off pull current, wide for low vdss} 2050 1025 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1200 0 0 {name=CPC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 200 1230 0 0 {name=l110 lab=pcas}
-T {RF ground} 230 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1200 0 0 {name=MB6 l=1u w=25.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1170 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 440 1200 0 0 {name=l112 lab=pb}
-C {lab_pin.sym} 480 1230 0 0 {name=l113 lab=ota_tail}
-C {lab_pin.sym} 480 1200 0 0 {name=l114 lab=vdd}
-T {OTA tail, wide for low vdss} 490 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 720 1200 0 0 {name=RDA w=0.5e-6 l=108.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 1170 0 0 {name=l115 lab=ota_tail}
-C {lab_pin.sym} 720 1230 0 0 {name=l116 lab=ota_sa}
-T {degeneration for low gm} 750 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 980 1200 0 0 {name=RDB w=0.5e-6 l=108.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 1170 0 0 {name=l117 lab=ota_tail}
-C {lab_pin.sym} 980 1230 0 0 {name=l118 lab=ota_sb}
-T {degeneration for low gm} 1010 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MA l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 1170 0 0 {name=l119 lab=ota_sa}
-C {lab_pin.sym} 1220 1200 0 0 {name=l120 lab=out_tap}
-C {lab_pin.sym} 1260 1230 0 0 {name=l121 lab=ota_da}
-C {lab_pin.sym} 1260 1200 0 0 {name=l122 lab=ota_tail}
-T {input pair} 1270 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MB l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 0 {name=l123 lab=ota_sb}
-C {lab_pin.sym} 1480 1200 0 0 {name=l124 lab=ref_tap}
-C {lab_pin.sym} 1520 1230 0 0 {name=l125 lab=ota_db}
-C {lab_pin.sym} 1520 1200 0 0 {name=l126 lab=ota_tail}
-T {input pair} 1530 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1200 0 0 {name=MNA l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1170 0 0 {name=l127 lab=ota_da}
-C {lab_pin.sym} 1740 1200 0 0 {name=l128 lab=ota_da}
-C {lab_pin.sym} 1780 1230 0 0 {name=l129 lab=vss}
-C {lab_pin.sym} 1780 1200 0 0 {name=l130 lab=vss}
-T {OTA load} 1790 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1200 0 0 {name=MNB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 1170 0 0 {name=l131 lab=ota_db}
-C {lab_pin.sym} 2000 1200 0 0 {name=l132 lab=ota_db}
-C {lab_pin.sym} 2040 1230 0 0 {name=l133 lab=vss}
-C {lab_pin.sym} 2040 1200 0 0 {name=l134 lab=vss}
-T {OTA load} 2050 1245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1420 0 0 {name=MNS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1390 0 0 {name=l135 lab=pgate}
-C {lab_pin.sym} 180 1420 0 0 {name=l136 lab=ota_da}
-C {lab_pin.sym} 220 1450 0 0 {name=l137 lab=vss}
-C {lab_pin.sym} 220 1420 0 0 {name=l138 lab=vss}
-T {OTA output sink} 230 1465 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1420 0 0 {name=MNC l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1390 0 0 {name=l139 lab=ota_pd}
-C {lab_pin.sym} 440 1420 0 0 {name=l140 lab=ota_db}
-C {lab_pin.sym} 480 1450 0 0 {name=l141 lab=vss}
-C {lab_pin.sym} 480 1420 0 0 {name=l142 lab=vss}
-T {OTA output mirror} 490 1465 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1420 0 0 {name=MPD l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1390 0 0 {name=l143 lab=vdd}
-C {lab_pin.sym} 700 1420 0 0 {name=l144 lab=ota_pd}
-C {lab_pin.sym} 740 1450 0 0 {name=l145 lab=ota_pd}
-C {lab_pin.sym} 740 1420 0 0 {name=l146 lab=vdd}
-T {OTA output mirror} 750 1465 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 1420 0 0 {name=MPS l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 1390 0 0 {name=l147 lab=vdd}
-C {lab_pin.sym} 960 1420 0 0 {name=l148 lab=ota_pd}
-C {lab_pin.sym} 1000 1450 0 0 {name=l149 lab=pgate}
-C {lab_pin.sym} 1000 1420 0 0 {name=l150 lab=vdd}
-T {OTA output source} 1010 1465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1240 1420 0 0 {name=RL w=0.5e-6 l=506e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 1390 0 0 {name=l151 lab=pc_g}
-C {lab_pin.sym} 1240 1450 0 0 {name=l152 lab=pgate}
-T {weak off pull} 1270 1465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 1420 0 0 {name=RLG w=0.5e-6 l=973e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 1390 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 1500 1450 0 0 {name=l154 lab=pc_g}
-T {weak off pull} 1530 1465 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 1420 0 0 {name=CPG model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1760 1390 0 0 {name=l155 lab=vdd}
-C {lab_pin.sym} 1760 1450 0 0 {name=l156 lab=pg_c}
-T {dominant loop pole} 1790 1465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2020 1420 0 0 {name=RZ w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 1390 0 0 {name=l157 lab=pg_c}
-C {lab_pin.sym} 2020 1450 0 0 {name=l158 lab=pgate}
-T {loop zero} 2050 1465 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1640 0 0 {name=CPR model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1610 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 200 1670 0 0 {name=l160 lab=pgate}
-T {RF ground} 230 1685 0 0 0.15 0.15 {}
-C {iopin.sym} -100 100 0 0 {name=p1 lab=rf_in}
-C {iopin.sym} -100 130 0 0 {name=p2 lab=out}
-C {iopin.sym} -100 160 0 0 {name=p3 lab=ibias}
-C {iopin.sym} -100 190 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -100 220 0 0 {name=p5 lab=vss}
+T {pad ESD} 25 -32 0 0 0.15 0.15 {}
+T {pad ESD} 125 92 0 0 0.15 0.15 {}
+T {estimated pad capacitance} 275 92 0 0 0.15 0.15 {}
+T {match shunt} 435 92 0 0 0.15 0.15 {}
+T {5 pF RF coupling} 575 162 0 0 0.15 0.15 {}
+T {5 pF RF coupling} 575 -180 0 0 0.15 0.15 {}
+T {0.15 V bias drop} 815 344 0 0 0.15 0.15 {}
+T {0.15 V bias drop} 815 -296 0 0 0.15 0.15 {}
+T {gm for input match} 808 218 0 0 0.15 0.15 {}
+T {cascode, short and narrow for C_rf} 808 108 0 0 0.15 0.15 {}
+T {cascode, narrow for C_rf} 808 -72 0 0 0.15 0.15 {}
+T {gm for input match, drain C sets MP2 noise} 808 -182 0 0 0.15 0.15 {}
+T {estimated wire load} 1015 -212 0 0 0.15 0.15 {}
+T {estimated wire load} 975 302 0 0 0.15 0.15 {}
+T {estimated wire load, cascodes against the coupling cap} 1095 215 0 0 0.15 0.15 {}
+T {15 kohm DC load} 1255 104 0 0 0.15 0.15 {}
+T {sense divider, short for C_rf} 1415 104 0 0 0.15 0.15 {}
+T {sense divider, short for C_rf} 1415 244 0 0 0.15 0.15 {}
+T {termination, 0.57 V VSG at ss_cold} -28 738 0 1 0.15 0.15 {}
+T {10 uA copy} 188 738 0 0 0.15 0.15 {}
+T {long NMOS reference, wide so MB7 runs at low vdss} 172 1338 0 1 0.15 0.15 {}
+T {long NMOS mirror} 388 1338 0 0 0.15 0.15 {}
+T {wide for low saturation voltage} 448 738 0 0 0.15 0.15 {}
+T {replica current, wide for headroom under ncas} 628 738 0 0 0.15 0.15 {}
+T {cascode gate step, MN1 and MB5 margins equal at ss_hot} 635 884 0 0 0.15 0.15 {}
+T {1/30 of MN1} 628 1038 0 0 0.15 0.15 {}
+T {30 times RN} 635 1144 0 0 0.15 0.15 {}
+T {RF ground} 795 990 0 0 0.15 0.15 {}
+T {RF ground} 955 870 0 0 0.15 0.15 {}
+T {60 times RP} 1175 704 0 0 0.15 0.15 {}
+T {1/60 of MP1} 1168 798 0 0 0.15 0.15 {}
+T {cascode gate step, MP1 and MB7 margins equal at ss_hot} 1175 924 0 0 0.15 0.15 {}
+T {replica and off pull current, wide for low vdss} 1168 1338 0 0 0.15 0.15 {}
+T {RF ground} 1455 690 0 0 0.15 0.15 {}
+T {vdd/2 reference} 1635 704 0 0 0.15 0.15 {}
+T {vdd/2 reference} 1635 824 0 0 0.15 0.15 {}
+T {reference decoupling} 1835 810 0 0 0.15 0.15 {}
+T {OTA reference string} 2025 704 0 0 0.15 0.15 {}
+T {OTA reference string} 2025 844 0 0 0.15 0.15 {}
+T {OTA reference string} 2025 984 0 0 0.15 0.15 {}
+T {OTA reference string} 2025 1124 0 0 0.15 0.15 {}
+T {OTA tail, wide for low vdss} 2608 738 0 0 0.15 0.15 {}
+T {degeneration for low gm} 2435 874 0 0 0.15 0.15 {}
+T {degeneration for low gm} 2795 874 0 0 0.15 0.15 {}
+T {input pair} 2428 958 0 0 0.15 0.15 {}
+T {input pair} 2772 958 0 1 0.15 0.15 {}
+T {OTA load} 2428 1338 0 0 0.15 0.15 {}
+T {OTA load} 2772 1338 0 1 0.15 0.15 {}
+T {OTA output sink} 2172 1338 0 1 0.15 0.15 {}
+T {OTA output mirror} 3028 1338 0 0 0.15 0.15 {}
+T {OTA output mirror} 3012 738 0 1 0.15 0.15 {}
+T {OTA output source} 3228 738 0 0 0.15 0.15 {}
+T {weak off pull} 3365 704 0 0 0.15 0.15 {}
+T {weak off pull} 3365 824 0 0 0.15 0.15 {}
+T {dominant loop pole} 3615 712 0 0 0.15 0.15 {}
+T {loop zero} 3615 824 0 0 0.15 0.15 {}
+T {RF ground} 3865 712 0 0 0.15 0.15 {}
+N 0 -30 0 0 {}
+N 0 -90 0 -400 {}
+N -30 -60 -60 -60 {}
+N 100 30 100 0 {}
+N 70 60 40 60 {}
+N 100 90 100 400 {}
+N 260 30 260 0 {}
+N 260 90 260 400 {}
+N 420 30 420 0 {}
+N 420 90 420 400 {}
+N -200 0 0 0 {}
+N 0 0 100 0 {}
+N 100 0 260 0 {}
+N 260 0 420 0 {}
+N 420 0 560 0 {}
+N 560 0 560 100 {}
+N 560 0 560 -100 {}
+N 560 160 560 240 {}
+N 560 240 800 240 {}
+N 560 -160 560 -270 {}
+N 560 -270 800 -270 {}
+N 800 -370 800 -400 {}
+N 800 330 800 400 {}
+N 800 -310 800 -270 {}
+N 800 -270 800 -250 {}
+N 800 210 800 240 {}
+N 800 240 800 270 {}
+N 800 100 800 150 {}
+N 800 -190 800 -140 {}
+N 800 -80 800 0 {}
+N 800 0 800 40 {}
+N 800 -110 800 -140 {}
+N 760 -220 740 -220 {}
+N 760 -110 740 -110 {}
+N 760 70 740 70 {}
+N 760 180 740 180 {}
+N 800 -220 880 -220 {}
+N 800 70 880 70 {}
+N 800 180 880 180 {}
+N 800 -270 1000 -270 {}
+N 1000 -210 1000 -190 {}
+N 800 240 960 240 {}
+N 960 300 960 400 {}
+N 1080 90 1080 400 {}
+N 1240 90 1240 120 {}
+N 1400 90 1400 130 {}
+N 1400 130 1400 170 {}
+N 1400 230 1400 400 {}
+N 800 0 1080 0 {}
+N 1080 0 1240 0 {}
+N 1240 0 1400 0 {}
+N 1400 0 1700 0 {}
+N 1080 0 1080 30 {}
+N 1240 0 1240 30 {}
+N 1400 0 1400 30 {}
+N -20 700 -20 670 {}
+N -20 670 -20 600 {}
+N 20 700 40 700 {}
+N 40 700 140 700 {}
+N -20 730 -20 760 {}
+N -20 760 40 760 {}
+N 40 760 40 700 {}
+N -200 760 -20 760 {}
+N 180 700 180 670 {}
+N 180 670 180 600 {}
+N 180 730 180 1000 {}
+N 180 1000 180 1240 {}
+N 180 1240 180 1270 {}
+N 180 1300 180 1330 {}
+N 180 1330 180 1400 {}
+N 220 1300 240 1300 {}
+N 240 1300 340 1300 {}
+N 180 1240 240 1240 {}
+N 240 1240 240 1300 {}
+N 380 1300 380 1330 {}
+N 380 1330 380 1400 {}
+N 380 700 380 670 {}
+N 380 670 380 600 {}
+N 420 700 440 700 {}
+N 440 700 580 700 {}
+N 380 730 380 760 {}
+N 380 760 380 1000 {}
+N 380 1000 380 1270 {}
+N 380 760 440 760 {}
+N 440 760 440 700 {}
+N 620 700 620 670 {}
+N 620 670 620 600 {}
+N 620 730 620 760 {}
+N 620 760 620 780 {}
+N 620 780 620 810 {}
+N 620 780 940 780 {}
+N 940 780 940 810 {}
+N 620 870 620 900 {}
+N 620 900 620 920 {}
+N 620 920 620 940 {}
+N 620 940 620 970 {}
+N 620 900 780 900 {}
+N 780 900 780 930 {}
+N 580 1000 560 1000 {}
+N 560 1000 560 940 {}
+N 560 940 620 940 {}
+N 620 1000 700 1000 {}
+N 620 1030 620 1070 {}
+N 620 1130 620 1400 {}
+N 780 990 780 1400 {}
+N 940 870 940 1400 {}
+N 1160 630 1160 600 {}
+N 1160 690 1160 730 {}
+N 1120 760 1100 760 {}
+N 1100 760 1100 820 {}
+N 1100 820 1160 820 {}
+N 1160 760 1240 760 {}
+N 1160 790 1160 820 {}
+N 1160 820 1160 850 {}
+N 1160 910 1160 1000 {}
+N 1160 1000 1160 1270 {}
+N 1160 1300 1160 1330 {}
+N 1160 1330 1160 1400 {}
+N 1120 1300 1100 1300 {}
+N 1440 630 1440 600 {}
+N 1440 690 1440 1000 {}
+N 1440 1000 1160 1000 {}
+N 1620 630 1620 600 {}
+N 1620 690 1620 720 {}
+N 1620 720 1620 750 {}
+N 1620 720 1820 720 {}
+N 1820 720 1820 735 {}
+N 1820 735 1820 750 {}
+N 1620 810 1620 1400 {}
+N 1820 810 1820 1400 {}
+N 2010 630 2010 600 {}
+N 2010 690 2010 730 {}
+N 2010 730 2010 770 {}
+N 2010 830 2010 870 {}
+N 2010 870 2010 910 {}
+N 2010 970 2010 1010 {}
+N 2010 1010 2010 1050 {}
+N 2010 1110 2010 1400 {}
+N 2600 700 2600 670 {}
+N 2600 670 2600 600 {}
+N 2560 700 2540 700 {}
+N 2600 730 2600 780 {}
+N 2420 780 2600 780 {}
+N 2600 780 2780 780 {}
+N 2420 780 2420 800 {}
+N 2780 780 2780 800 {}
+N 2420 860 2420 890 {}
+N 2780 860 2780 890 {}
+N 2380 920 2360 920 {}
+N 2820 920 2840 920 {}
+N 2420 920 2500 920 {}
+N 2780 920 2700 920 {}
+N 2420 1300 2420 1330 {}
+N 2420 1330 2420 1400 {}
+N 2780 1300 2780 1330 {}
+N 2780 1330 2780 1400 {}
+N 2180 1300 2180 1330 {}
+N 2180 1330 2180 1400 {}
+N 3020 1300 3020 1330 {}
+N 3020 1330 3020 1400 {}
+N 2420 950 2420 1100 {}
+N 2420 1100 2420 1240 {}
+N 2420 1240 2420 1270 {}
+N 2420 1240 2340 1240 {}
+N 2340 1240 2340 1300 {}
+N 2220 1300 2340 1300 {}
+N 2340 1300 2380 1300 {}
+N 2780 950 2780 1100 {}
+N 2780 1100 2780 1240 {}
+N 2780 1240 2780 1270 {}
+N 2780 1240 2860 1240 {}
+N 2860 1240 2860 1300 {}
+N 2820 1300 2860 1300 {}
+N 2860 1300 2980 1300 {}
+N 2180 1270 2180 1230 {}
+N 3020 700 3020 670 {}
+N 3020 670 3020 600 {}
+N 3220 700 3220 670 {}
+N 3220 670 3220 600 {}
+N 3020 1270 3020 1000 {}
+N 3020 1000 3020 760 {}
+N 3020 760 3020 730 {}
+N 3020 760 3080 760 {}
+N 3080 760 3080 700 {}
+N 3060 700 3080 700 {}
+N 3080 700 3180 700 {}
+N 3350 630 3350 600 {}
+N 3350 690 3350 720 {}
+N 3350 720 3350 750 {}
+N 3600 630 3600 600 {}
+N 3600 690 3600 750 {}
+N 3850 630 3850 600 {}
+N 3220 730 3220 1000 {}
+N 3220 1000 3350 1000 {}
+N 3350 1000 3600 1000 {}
+N 3600 1000 3850 1000 {}
+N 3850 1000 3850 690 {}
+N 3350 810 3350 1000 {}
+N 3600 810 3600 1000 {}
+N -200 -400 0 -400 {}
+N 0 -400 800 -400 {}
+N -200 400 100 400 {}
+N 100 400 260 400 {}
+N 260 400 420 400 {}
+N 420 400 800 400 {}
+N 800 400 960 400 {}
+N 960 400 1080 400 {}
+N 1080 400 1400 400 {}
+N -200 600 -20 600 {}
+N -20 600 180 600 {}
+N 180 600 380 600 {}
+N 380 600 620 600 {}
+N 620 600 1160 600 {}
+N 1160 600 1440 600 {}
+N 1440 600 1620 600 {}
+N 1620 600 2010 600 {}
+N 2010 600 2600 600 {}
+N 2600 600 3020 600 {}
+N 3020 600 3220 600 {}
+N 3220 600 3350 600 {}
+N 3350 600 3600 600 {}
+N 3600 600 3850 600 {}
+N -200 1400 180 1400 {}
+N 180 1400 380 1400 {}
+N 380 1400 620 1400 {}
+N 620 1400 780 1400 {}
+N 780 1400 940 1400 {}
+N 940 1400 1160 1400 {}
+N 1160 1400 1620 1400 {}
+N 1620 1400 1820 1400 {}
+N 1820 1400 2010 1400 {}
+N 2010 1400 2180 1400 {}
+N 2180 1400 2420 1400 {}
+N 2420 1400 2780 1400 {}
+N 2780 1400 3020 1400 {}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RN w=4e-6 l=7.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -340 0 0 {name=RP w=4e-6 l=7.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 560 130 0 0 {name=CN model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -130 2 1 {name=CP model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 180 0 0 {name=MN1 l=0.13u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 70 0 0 {name=MN2 l=0.13u w=10u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -110 0 0 {name=MP2 l=0.13u w=20u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -220 0 0 {name=MP1 l=0.13u w=110u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/diodevdd_2kv.sym} 0 -60 0 0 {name=D1 model=diodevdd_2kv m=1 spiceprefix=X}
+C {sg13g2_pr/diodevss_2kv.sym} 100 60 0 0 {name=D2 model=diodevss_2kv m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 60 0 0 {name=CPAD model=cparasitic C=65f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 60 0 0 {name=CIN model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1080 60 0 0 {name=CWO model=cparasitic C=8f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 270 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 -240 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1240 60 0 0 {name=RO w=0.5e-6 l=28.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 660 0 0 {name=RM1 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 780 0 0 {name=RM2 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CREF model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2010 660 0 0 {name=RT1 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2010 800 0 0 {name=RT2 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2010 940 0 0 {name=RT3 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2010 1080 0 0 {name=RT4 w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 60 0 0 {name=RD1 w=0.5e-6 l=48.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RD2 w=0.5e-6 l=48.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 1 {name=MB0 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 700 0 0 {name=MB1 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 1 {name=MB2 l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1300 0 0 {name=MB3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 1 {name=MB4 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 700 0 0 {name=MB5 l=1u w=68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 620 840 0 0 {name=RS w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNR l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 620 1100 0 0 {name=RREP w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 780 960 0 0 {name=CNG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 840 0 0 {name=CNC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1160 660 0 0 {name=RPC w=0.5e-6 l=58.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 760 0 0 {name=MPC l=0.13u w=1.833u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1160 880 0 0 {name=RS2 w=0.5e-6 l=91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1300 0 0 {name=MB7 l=2u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 660 0 0 {name=CPC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2580 700 0 0 {name=MB6 l=1u w=25.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2420 830 0 0 {name=RDA w=0.5e-6 l=108.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2780 830 0 0 {name=RDB w=0.5e-6 l=108.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 920 0 0 {name=MA l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 920 0 1 {name=MB l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1300 0 0 {name=MNA l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1300 0 1 {name=MNB l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1300 0 1 {name=MNS l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1300 0 0 {name=MNC l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 700 0 1 {name=MPD l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 700 0 0 {name=MPS l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3350 780 0 0 {name=RL w=0.5e-6 l=506e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3350 660 0 0 {name=RLG w=0.5e-6 l=973e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3600 660 0 0 {name=CPG model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3600 780 0 0 {name=RZ w=0.5e-6 l=38.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3850 660 0 0 {name=CPR model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -60 -60 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} 40 60 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 800 125 0 0 {name=l3 lab=dn1}
+C {lab_pin.sym} 800 -165 0 0 {name=l4 lab=dp1}
+C {lab_pin.sym} 740 -220 0 0 {name=l5 lab=pgate}
+C {lab_pin.sym} 740 -110 0 0 {name=l6 lab=pcas}
+C {lab_pin.sym} 740 70 0 0 {name=l7 lab=ncas}
+C {lab_pin.sym} 740 180 0 0 {name=l8 lab=ngate}
+C {lab_pin.sym} 880 -220 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 880 70 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 880 180 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 680 -270 1 0 {name=l12 lab=sp}
+C {lab_pin.sym} 680 240 3 0 {name=l13 lab=sn}
+C {lab_pin.sym} 1000 -190 3 0 {name=l14 lab=vss}
+C {lab_pin.sym} 1240 120 3 0 {name=l15 lab=ref_mid}
+C {lab_pin.sym} 1400 130 0 0 {name=l16 lab=out_tap}
+C {lab_pin.sym} 950 0 1 0 {name=l17 lab=out}
+C {lab_pin.sym} 180 1000 0 1 {name=l18 lab=nb}
+C {lab_pin.sym} 380 1000 0 0 {name=l19 lab=pb}
+C {lab_pin.sym} 620 760 0 0 {name=l20 lab=ncas}
+C {lab_pin.sym} 620 920 0 0 {name=l21 lab=ngate}
+C {lab_pin.sym} 700 1000 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 620 1050 0 0 {name=l23 lab=rep_s}
+C {lab_pin.sym} 1160 710 0 0 {name=l24 lab=pc_s}
+C {lab_pin.sym} 1240 760 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 1160 835 0 1 {name=l26 lab=pc_g}
+C {lab_pin.sym} 1160 1160 0 0 {name=l27 lab=pcas}
+C {lab_pin.sym} 1100 1300 0 0 {name=l28 lab=nb}
+C {lab_pin.sym} 1820 735 0 1 {name=l29 lab=ref_mid}
+C {lab_pin.sym} 2010 730 0 0 {name=l30 lab=ref_1}
+C {lab_pin.sym} 2010 870 0 0 {name=l31 lab=ref_2}
+C {lab_pin.sym} 2010 1010 0 0 {name=l32 lab=ref_tap}
+C {lab_pin.sym} 2540 700 0 0 {name=l33 lab=pb}
+C {lab_pin.sym} 2690 780 3 0 {name=l34 lab=ota_tail}
+C {lab_pin.sym} 2420 875 0 0 {name=l35 lab=ota_sa}
+C {lab_pin.sym} 2780 875 0 0 {name=l36 lab=ota_sb}
+C {lab_pin.sym} 2360 920 0 0 {name=l37 lab=out_tap}
+C {lab_pin.sym} 2840 920 0 1 {name=l38 lab=ref_tap}
+C {lab_pin.sym} 2500 920 0 1 {name=l39 lab=ota_tail}
+C {lab_pin.sym} 2700 920 0 0 {name=l40 lab=ota_tail}
+C {lab_pin.sym} 2420 1100 0 1 {name=l41 lab=ota_da}
+C {lab_pin.sym} 2780 1100 0 0 {name=l42 lab=ota_db}
+C {lab_pin.sym} 2180 1230 1 0 {name=l43 lab=pgate}
+C {lab_pin.sym} 3020 1000 0 0 {name=l44 lab=ota_pd}
+C {lab_pin.sym} 3350 720 0 1 {name=l45 lab=pc_g}
+C {lab_pin.sym} 3600 720 0 0 {name=l46 lab=pg_c}
+C {lab_pin.sym} 3480 1000 3 0 {name=l47 lab=pgate}
+C {lab_pin.sym} -200 400 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} -200 600 0 0 {name=l49 lab=vdd}
+C {iopin.sym} -200 0 0 1 {name=p1 lab=rf_in}
+C {iopin.sym} 1700 0 0 0 {name=p2 lab=out}
+C {iopin.sym} -200 760 0 1 {name=p3 lab=ibias}
+C {iopin.sym} -200 -400 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -200 1400 0 1 {name=p5 lab=vss}
