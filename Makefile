@@ -5,8 +5,8 @@ NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout
 
-.PHONY: all netlists chain test signoff clean layout layout-plot extract crossings
-all: netlists layout extract
+.PHONY: all netlists chain test signoff clean layout layout-plot extract crossings model records plots
+all: netlists layout extract model
 
 netlists: $(NETLISTS)
 
@@ -43,10 +43,45 @@ layout-plot: doc/baseband_layout.png
 doc/baseband_layout.png: $(LAYOUT)/baseband.gds layout/plot.py
 	python3 layout/plot.py $< $@
 
+# MODEL
+MODEL_SOURCES := $(addprefix model/,lnta.sv mixer.sv tia.sv complex_load.sv receiver.sv receiver_bench.sv)
+MODEL := build/model
+
+model: $(MODEL)/icarus/receiver_bench.vvp $(MODEL)/verilator/receiver_bench
+
+$(MODEL)/icarus/receiver_bench.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s receiver_bench -o $@ $(MODEL_SOURCES)
+
+# The bench's clock delays are computed at run time and never zero.
+$(MODEL)/verilator/receiver_bench: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --no-sched-zero-delay -j 2 --top-module receiver_bench --Mdir $(@D) -o receiver_bench \
+	  $(MODEL_SOURCES) > $(@D)/build.log 2>&1 || { tail -20 $(@D)/build.log; exit 1; }
+
+# RECORDS
+# The model bench at every corner writes each corner's parameters; the model then runs the full
+# image-rejection sweep and the two-tone record on them. signoff sim exits 1 while a row misses,
+# so its status is printed, and a corner whose parameters are missing stops the records.
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+records: netlists layout extract model
+	signoff sim signoff/hayrick_front.toml model --corner $(CORNERS) --samples 0 -j 5 \
+	  --out build/records > build/records.log 2>&1; echo "signoff sim exit $$?"; tail -n 12 build/records.log
+	python3 -m hayrick.records build/records/spec/model records
+
+# PLOTS
+# The datasheet's curves from the s11, noise and trim benches at every corner and the model's
+# records. A broken run leaves a file missing, which stops doc/plots.py.
+plots: netlists layout extract
+	signoff sim signoff/hayrick_front.toml s11 noise trim --corner $(CORNERS) --samples 0 -j 2 \
+	  --out build/plots > build/plots.log 2>&1; echo "signoff sim exit $$?"; tail -n 3 build/plots.log
+	python3 doc/plots.py --runs build/plots --records records --out doc
+
 chain: netlists layout extract
 	signoff sim signoff/hayrick_front.toml chain --corner tt
 
-test: netlists layout extract
+test: netlists layout extract model
 	python3 -m pytest -q tests
 	signoff run signoff/baseband.toml
 	signoff run signoff/hayrick_front.toml

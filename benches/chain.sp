@@ -38,21 +38,21 @@ xloads out_ip out_in out_qp out_qn vss if_loads
 .save v(xmixer.g0) v(xmixer.g90) v(xmixer.g180) v(xmixer.g270) v(xmixer.rfnode)
 
 .control
-* Whole chain from the operating point
-tran 5p 160n
+* Whole chain from the operating point, read over one IF period from 60 ns
+tran 5p 110n
 let id_i = (i(vmon_ip) - i(vmon_in)) / 2
 let id_q = (i(vmon_qp) - i(vmon_qn)) / 2
 let cos_i = id_i * cos(2 * pi * 20e6 * time)
 let sin_i = id_i * sin(2 * pi * 20e6 * time)
 let cos_q = id_q * cos(2 * pi * 20e6 * time)
 let sin_q = id_q * sin(2 * pi * 20e6 * time)
-meas tran ci integ cos_i from=60n to=160n
-meas tran si integ sin_i from=60n to=160n
-meas tran cq integ cos_q from=60n to=160n
-meas tran sq integ sin_q from=60n to=160n
+meas tran ci integ cos_i from=60n to=110n
+meas tran si integ sin_i from=60n to=110n
+meas tran cq integ cos_q from=60n to=110n
+meas tran sq integ sin_q from=60n to=110n
 let supply = -v(vdd) * i(vvdd)
-meas tran supply_w avg supply from=60n to=160n
-let conversion_ms = 2 * sqrt(ci^2 + si^2) / 100n / 632.456u * 1000
+meas tran supply_w avg supply from=60n to=110n
+let conversion_ms = 2 * sqrt(ci^2 + si^2) / 50n / 632.456u * 1000
 let turn = 180 / pi * (ph(cq - j(sq)) - ph(ci - j(si)))
 let iq_phase_deg = turn - 360 * floor((turn + 180) / 360)
 let supply_mw = supply_w * 1000

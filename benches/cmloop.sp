@@ -1,6 +1,5 @@
 * hayrick-front I/Q common-mode loop gain
 .include benches/sources.spice
-.include benches/rf_node.spice
 .param cmi=1 cmq=0
 
 xdut in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias vdd vss baseband

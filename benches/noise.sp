@@ -1,6 +1,5 @@
 * hayrick-front noise: LNTA at RF and baseband at IF, each with the mixer equivalent
 .include benches/sources.spice
-.include benches/rf_node.spice
 
 .param seq=1
 .param tia_level=0.35
@@ -49,6 +48,7 @@ set wr_vecnames
 op
 let level = v(if_ip)
 set level = $&level
+echo "tia_level_v = $level"
 alterparam tia_level = $level
 reset
 

@@ -1,6 +1,5 @@
 * hayrick-front s11: pad, bond wire and LNTA into the mixer equivalent and the baseband
 .include benches/sources.spice
-.include benches/rf_node.spice
 
 * SUPPLY AND REFERENCE
 vvdd vdd 0 {vdd}
@@ -28,5 +27,12 @@ ac lin 81 2.40g 2.48g
 let gamma = mag(2 * v(port) / v(emf) - 1)
 let s11_db = 20 * log10(vecmax(gamma))
 echo "s11_db = $&s11_db"
+
+* WIDE SWEEP FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+ac lin 121 2.3g 2.6g
+let s11_sweep_db = 20 * log10(mag(2 * v(port) / v(emf) - 1))
+wrdata s11_sweep.txt s11_sweep_db
 .endc
 .end

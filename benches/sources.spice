@@ -36,8 +36,9 @@ rtrim2 drive2 trim2 1k
 * inputs, so node k receives f_LO C_rf (v_k-1 - v_k). The lossy part of that is a ring of
 * 2/(f_LO C_rf) between adjacent inputs, whose noise equals the sampled kT/C noise. The rest is a
 * sequence-dependent susceptance of about 1 % of the ring's admittance at tt, which is left out.
-* rppd keeps the ring's thermal noise in .noise; rf_node.spice sets lring from the measured C_rf.
-.param lring=30u
+* rppd keeps the ring's thermal noise in .noise. hayrick.ring sets lring from the C_rf that
+* benches/rf_node.sp measures; the zero length left here makes a bench run without it fail.
+.param lring=0
 .subckt mixer_ring ip in qp qn vss length={lring}
 xring1 ip qp vss rppd w=1u l={length} b=0 m=1
 xring2 qp in vss rppd w=1u l={length} b=0 m=1
@@ -60,7 +61,7 @@ xswitch rfnode gate if vss sg13_lv_nmos w=17u l=0.13u ng=8 m=1
 
 * RF NODE PROBE
 * The LNTA, mixer and baseband with the LO pins low and their own supply and bias, for an AC
-* admittance run at the mixer's RF node (rf_node.spice). C_rf then takes in the LNTA output, the
+* admittance run at the mixer's RF node (benches/rf_node.sp). C_rf then takes in the LNTA output, the
 * coupling capacitor and the wire loads. The rppd bar gives the sheet resistance at the corner.
 .subckt rf_node_probe vss
 vsupply vdd vss {vdd}

@@ -1,6 +1,5 @@
 * hayrick-front loop stability: LNTA level loop, TIA boost and bias loops
 .include benches/sources.spice
-.include benches/rf_node.spice
 
 xdut in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias vdd vss baseband
 vdd vdd 0 {vdd}
@@ -11,7 +10,9 @@ iib ibias 0 30u
 xtrim t0 t1 t2 trim_pins b0=0 b1=0 b2=1 high={vdd}
 
 * IF SOURCE ADMITTANCE
-xring in_ip in_in in_qp in_qn vss mixer_ring
+* Sized from the C_rf that the control block reads at this bench's own mixer, whose LO pins are low.
+.param ring_length=30u
+xring in_ip in_in in_qp in_qn vss mixer_ring length={ring_length}
 
 * LOADS
 xloads out_ip out_in out_qp out_qn vss if_loads
@@ -28,6 +29,27 @@ rlo lo 0 50
 * The baseband here runs from its own 30 uA sink, so the bias cell's baseband output is
 * terminated by a resistor.
 rbb_spare vdd ibias_bb 50k
+
+* C_RF PROBE
+* As in benches/rf_node.sp: an AC current into the mixer's RF node, and an rppd bar whose voltage
+* gives the sheet resistance (1 um wide, 35 ohm at each end).
+icrf 0 xmixer.rfnode dc 0 ac 1
+xsheet sheet 0 0 rppd w=1u l=20u b=0 m=1
+isheet 0 sheet 10u
+
+.control
+op
+let sheet_ohm = (v(sheet) / 10u - 70) / 20
+set sheet_ohm = $&sheet_ohm
+ac lin 1 2.44g 2.44g
+let crf = imag(1 / v(xmixer.rfnode)) / (2 * pi * 2.44e9)
+let ring_length = (2 / (2.44e9 * crf) - 70) / $sheet_ohm * 1e-6
+let crf_ff = crf * 1e15
+echo "crf_ff = $&crf_ff"
+alterparam ring_length = $&ring_length
+reset
+destroy all
+.endc
 
 * STEPS
 * A 2 uA step into the LNTA output at 100 ns drives its level loop.

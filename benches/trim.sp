@@ -1,6 +1,5 @@
 * hayrick-front trim: the baseband alone with quadrature currents, template of the trim-code search
 .include benches/sources.spice
-.include benches/rf_node.spice
 .param b0=0 b1=0 b2=1 seq=1
 
 * SUPPLY

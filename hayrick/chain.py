@@ -11,24 +11,34 @@ def gain_db(conversion_ms, transimpedance_kohm):
     return 20 * math.log10(conversion_ms * transimpedance_kohm)
 
 
+def measure(trim_template, chain_template, folder, setting, code):
+    """Z_T at 2 MHz on the trim template's baseband and the whole-chain transient, both at code.
+
+    setting sets the ring and the code in the trim template; the chain has the real mixer.
+    """
+    deck = spice.write_deck(trim_template, folder, trim.transimpedance_commands(), setting, name="transimpedance")
+    found = dict(spice.figures(spice.run(deck, folder)))
+    deck = spice.write_deck(chain_template, folder, prelude=trim.code_commands(code))
+    found.update(spice.figures(spice.run(deck, folder)))
+    try:
+        gain = gain_db(float(found["conversion_ms"]), float(found["zt_kohm"]))
+    except KeyError as missing:
+        raise spice.DataError(f"no figure {missing} in the chain runs") from None
+    return found, gain
+
+
 def main(arguments):
     if len(arguments) != 2:
         raise SystemExit("usage: python3 -m hayrick.chain TRIM_TEMPLATE CHAIN_TEMPLATE")
     trim_template, chain_template = arguments
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
-        code = trim.run_search(trim_template, folder).code
-        setting = trim.code_commands(code)
-        deck = spice.write_deck(trim_template, folder, trim.transimpedance_commands(), setting, name="transimpedance")
-        found = dict(spice.figures(spice.run(deck, folder)))
-        deck = spice.write_deck(chain_template, folder, prelude=setting)
-        found.update(spice.figures(spice.run(deck, folder)))
-        gain = gain_db(float(found["conversion_ms"]), float(found["zt_kohm"]))
-    except KeyError as missing:
-        raise SystemExit(f"chain: no figure {missing} in the runs") from None
+        crf_ff, result, setting = trim.trimmed(trim_template, folder)
+        found, gain = measure(trim_template, chain_template, folder, setting, result.code)
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"chain: {error}") from None
-    print(f"code = {code}")
+    print(f"code = {result.code}")
+    print(f"crf_ff = {crf_ff:.4f}")
     for name, value in found.items():
         print(f"{name} = {value}")
     print(f"gain_db = {gain:.3f}")

@@ -58,8 +58,8 @@ def folded_sidebands(harmonic, offset):
     return (above, below) if harmonic % 4 == 1 else (below, above)
 
 
-def noise_factor(rf, baseband, kelvin):
-    """Integrated noise factor over the band, source referred to 290 K.
+def spot_terms(rf, baseband, kelvin):
+    """The IF offsets in the band and, for each share of F, its density at the EMF at every offset.
 
     rf columns: frequency, noise at the source EMF (V^2/Hz, at the corner temperature), |i_tia / v_emf|^2.
     baseband columns: frequency, I output noise (V^2/Hz), |Z_T|^2 wanted, |Z_T|^2 image.
@@ -102,6 +102,21 @@ def noise_factor(rf, baseband, kelvin):
         parts["harmonics"].append(folded)
         parts["baseband"].append(output_noise / (wanted * MIXER_CONVERSION ** 2 * gain))
         frequencies.append(offset)
+    return frequencies, parts
+
+
+def spot_factors(rf, baseband, kelvin):
+    """(IF offset, spot noise factor) at every baseband point in the band, source referred to 290 K."""
+    frequencies, parts = spot_terms(rf, baseband, kelvin)
+    source_ref = 4 * BOLTZMANN * REFERENCE_K * SOURCE_OHM
+    return [(frequency, 1 + sum(values[index] for values in parts.values()) / source_ref)
+            for index, frequency in enumerate(frequencies)]
+
+
+def noise_factor(rf, baseband, kelvin):
+    """Integrated noise factor over the band from the spot terms, and each share of it."""
+    frequencies, parts = spot_terms(rf, baseband, kelvin)
+    source_ref = 4 * BOLTZMANN * REFERENCE_K * SOURCE_OHM
 
     def integral(values):
         return sum((f2 - f1) * (v1 + v2) / 2 for f1, f2, v1, v2 in zip(frequencies, frequencies[1:], values, values[1:]))
@@ -149,8 +164,9 @@ def main(arguments):
     except ValueError:
         raise SystemExit("noise: SIGNOFF_TEMP is not a temperature in C") from None
     try:
-        code = trim.run_search(trim_template, folder).code
-        spice.run(spice.write_deck(noise_template, folder, prelude=trim.code_commands(code)), folder)
+        _, result, setting = trim.trimmed(trim_template, folder)
+        code = result.code
+        spice.run(spice.write_deck(noise_template, folder, prelude=setting), folder)
         rf, baseband = read_rf(folder), read_baseband(folder)
         factor, shares = noise_factor(rf, baseband, kelvin)
         gain = implied_gain_db(rf, baseband)

@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import ring, spice
 
 TARGET_HZ = 2e6
 CODES = range(8)
@@ -28,6 +28,7 @@ class Result:
     rejection_db: float
     untrimmed_hz: float
     centres: dict
+    edges: list
 
 
 def interpolate(frequency, values, at):
@@ -45,10 +46,13 @@ def interpolate(frequency, values, at):
 
 
 def centre(frequency, power):
-    """Peak of the wanted response, refined by a parabola through the three highest points in log-log."""
+    """Peak of the wanted response, refined by a parabola through the three highest points in log-log.
+
+    A peak at the sweep's edge gives that edge, which lies far outside the centre's window.
+    """
     peak = max(range(len(power)), key=power.__getitem__)
     if peak in (0, len(power) - 1):
-        raise spice.DataError(f"the wanted response peaks at the sweep's edge, {frequency[peak]:g} Hz")
+        return frequency[peak]
     x = [math.log(frequency[peak + step]) for step in (-1, 0, 1)]
     y = [math.log(power[peak + step]) for step in (-1, 0, 1)]
     denominator = (x[0] - x[1]) * (x[0] - x[2]) * (x[1] - x[2])
@@ -66,7 +70,8 @@ def search(responses):
     chosen = responses[code]
     wanted = interpolate(chosen.frequency, chosen.wanted, TARGET_HZ)
     image = interpolate(chosen.frequency, chosen.image, TARGET_HZ)
-    return Result(code, centres[code], 10 * math.log10(wanted / image), centres[MID_CODE], centres)
+    edges = [one for one, item in responses.items() if centres[one] in (item.frequency[0], item.frequency[-1])]
+    return Result(code, centres[code], 10 * math.log10(wanted / image), centres[MID_CODE], centres, sorted(edges))
 
 
 def read_response(folder, code):
@@ -95,14 +100,34 @@ def search_commands():
             lines += [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}",
                       f"alterparam seq={sequence}", "reset", SWEEP,
                       "let power = mag(v(out_ip) - v(out_in))^2 + mag(v(out_qp) - v(out_qn))^2",
-                      f"wrdata {table_name(code, sequence)} power", "destroy all"]
+                      f"wrdata {table_name(code, sequence)} power",
+                      *transimpedance_table(transimpedance_name(code, sequence)), "destroy all"]
     return lines
 
 
-def run_search(template, folder):
+def transimpedance_name(code, sequence):
+    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_zt.txt"
+
+
+def transimpedance_table(name):
+    """Control lines that write v_I / i_d,I (real, imaginary) and |i_d| per unit source current."""
+    return ["let zt = (v(out_ip) - v(out_in)) / ((i(vinput_ip) - i(vinput_in)) / 2)",
+            "let zt_re = real(zt)", "let zt_im = imag(zt)",
+            "let share = mag((i(vinput_ip) - i(vinput_in)) / 2)",
+            f"wrdata {name} zt_re zt_im share"]
+
+
+def run_search(template, folder, prelude=()):
     """Every code of the template's baseband in one ngspice run, and the code that the search picks."""
-    spice.run(spice.write_deck(template, folder, search_commands()), folder)
+    spice.run(spice.write_deck(template, folder, search_commands(), prelude), folder)
     return search({code: read_response(folder, code) for code in CODES})
+
+
+def trimmed(template, folder):
+    """C_rf from the probe, the search with the ring that it gives, and control lines that set both."""
+    crf_ff, length = ring.measure(folder)
+    result = run_search(template, folder, ring.commands(length))
+    return crf_ff, result, ring.commands(length) + code_commands(result.code)
 
 
 def code_commands(code):
@@ -122,11 +147,13 @@ def main(arguments):
         raise SystemExit("usage: python3 -m hayrick.trim TEMPLATE")
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
-        result = run_search(arguments[0], folder)
+        crf_ff, result, _ = trimmed(arguments[0], folder)
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"trim: {error}") from None
+    print(f"crf_ff = {crf_ff:.4f}")
     for code, value in sorted(result.centres.items()):
-        print(f"code {code} centre {value / 1e6:.4f} MHz")
+        edge = " (the wanted response peaks at the sweep's edge)" if code in result.edges else ""
+        print(f"code {code} centre {value / 1e6:.4f} MHz{edge}")
     print(f"code = {result.code}")
     print(f"fc_mhz = {result.centre_hz / 1e6:.4f}")
     print(f"fc_untrimmed_mhz = {result.untrimmed_hz / 1e6:.4f}")

@@ -28,10 +28,14 @@ def test_known_complex_pole():
     assert result.rejection_db == pytest.approx(expected_rejection_db(TRIM_CENTRES_MHZ[3]), rel=0.01)
 
 
-def test_image_sequence_is_not_taken_for_the_wanted_one():
+def test_mirrored_pole_peaks_at_the_edge_and_rejects_the_wanted_channel():
+    # The load's I/Q coupling with the wrong polarity: the sequences change places.
     swapped = {code: trim.Response(item.frequency, item.image, item.wanted) for code, item in responses().items()}
-    with pytest.raises(spice.DataError):
-        trim.search(swapped)
+    result = trim.search(swapped)
+    assert result.edges == list(trim.CODES)
+    assert result.code == 0
+    assert result.centre_hz == pytest.approx(0.2e6, rel=1e-6)
+    assert result.rejection_db == pytest.approx(-expected_rejection_db(TRIM_CENTRES_MHZ[0]), rel=0.01)
 
 
 def test_unequal_codes_in_both_orders():
@@ -63,3 +67,11 @@ def test_garbled_table_fails(tmp_path):
 def test_code_commands_set_each_bit():
     assert trim.code_commands(6) == ["alterparam b0=0", "alterparam b1=1", "alterparam b2=1", "reset"]
     assert trim.code_commands(1)[:3] == ["alterparam b0=1", "alterparam b1=0", "alterparam b2=0"]
+
+
+def test_search_writes_each_codes_transimpedance():
+    lines = trim.search_commands()
+    for code in trim.CODES:
+        for sequence in (trim.WANTED, trim.IMAGE):
+            assert any(line.startswith("wrdata") and trim.transimpedance_name(code, sequence) in line for line in lines)
+    assert trim.transimpedance_name(5, trim.IMAGE) == "trim_code5_image_zt.txt"

@@ -1,0 +1,258 @@
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import chain, noise, rtl, spice, trim
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 50.0
+WANTED_HZ = 2e6
+FLAT_HZ = 1e12
+FIT_BAND_HZ = (1e6, 3e6)
+
+
+@dataclass
+class Pole:
+    centre_hz: float
+    half_bandwidth_hz: float
+    zt_ohm: float
+
+
+# COMPLEX POLE PER CODE
+def fit_pole(points):
+    """First-order complex pole H(f) = K / (1 + j (f - f_c) / B) through (f, H) points.
+
+    1/H is a straight line a + b f, with b = j / (K B) and a / b = -f_c - j B.
+    """
+    if len(points) < 3:
+        raise spice.DataError(f"{len(points)} points cannot fix a complex pole")
+    if any(value == 0 for _, value in points):
+        raise spice.DataError("a transimpedance of zero has no pole")
+    frequencies = [frequency for frequency, _ in points]
+    inverses = [1 / value for _, value in points]
+    mean_f = sum(frequencies) / len(points)
+    mean_inverse = sum(inverses) / len(points)
+    spread = sum((frequency - mean_f) ** 2 for frequency in frequencies)
+    if spread == 0:
+        raise spice.DataError("the points share one frequency")
+    slope = sum((frequency - mean_f) * (inverse - mean_inverse) for frequency, inverse in zip(frequencies, inverses)) / spread
+    if slope == 0:
+        raise spice.DataError("the transimpedance does not change with frequency")
+    ratio = (mean_inverse - slope * mean_f) / slope
+    centre, half_bandwidth = -ratio.real, -ratio.imag
+    if half_bandwidth <= 0:
+        raise spice.DataError(f"the fitted pole has a half bandwidth of {half_bandwidth:g} Hz, so it is not stable")
+    return Pole(centre, half_bandwidth, abs(1j / (slope * half_bandwidth)))
+
+
+def read_pole(folder, code):
+    """(f, H(f)) of one code from the trim search's tables, 1 to 3 MHz: the wanted sequence gives
+    H(+f); the image gives H(-f), conjugated.
+
+    With Q leading I the complex input i_I - j i_Q turns at +f, and with Q lagging at -f, where
+    the I output's phasor is the conjugate of H(-f).
+    """
+    points = []
+    for sequence in (trim.WANTED, trim.IMAGE):
+        for frequency, real, imaginary, _ in spice.read_table(Path(folder) / trim.transimpedance_name(code, sequence), 4):
+            if not FIT_BAND_HZ[0] * (1 - 1e-9) <= frequency <= FIT_BAND_HZ[1] * (1 + 1e-9):
+                continue
+            value = complex(real, imaginary)
+            points.append((frequency, value) if sequence == trim.WANTED else (-frequency, value.conjugate()))
+    return points
+
+
+def read_share(folder, code):
+    """Share of the quadrature source current that enters the TIA inputs at the wanted 2 MHz.
+
+    The rest circulates in the mixer's IF source admittance (the ring).
+    """
+    name = trim.transimpedance_name(code, trim.WANTED)
+    rows = spice.read_table(Path(folder) / name, 4)
+    for (f1, _, _, s1), (f2, _, _, s2) in zip(rows, rows[1:]):
+        if f1 <= WANTED_HZ <= f2 and f2 > f1:
+            share = s1 + (WANTED_HZ - f1) / (f2 - f1) * (s2 - s1)
+            if not 0 < share <= 1.01:
+                raise spice.DataError(f"a share of {share} of the mixer current reaches the TIA")
+            return share
+    raise spice.DataError(f"{name} does not span {WANTED_HZ:g} Hz")
+
+
+# LNTA
+def rf_bandwidth(gains):
+    """Half bandwidth of a first-order roll-off about the LO.
+
+    gains: (offset from the LO, |i_switch / v_emf|). 1/G^2 = (1 + f^2 / B^2) / G0^2 is a straight
+    line in f^2. A gain that does not fall within the table's offsets gives FLAT_HZ.
+    """
+    if len(gains) < 3 or any(gain <= 0 for _, gain in gains):
+        raise spice.DataError(f"the RF gain table is short or not positive: {gains}")
+    xs = [offset ** 2 for offset, _ in gains]
+    ys = [1 / gain ** 2 for _, gain in gains]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    intercept = mean_y - slope * mean_x
+    if intercept <= 0:
+        raise spice.DataError("the RF gain table gives no gain at the LO")
+    return math.sqrt(intercept / slope) if slope > 0 else FLAT_HZ
+
+
+def compression_ratio(rows):
+    """g3 / g1 of i = g1 v + g3 v^3 from the fundamental I1 at EMF amplitudes A: I1 / A = g1 + 3/4 g3 A^2."""
+    if len({amplitude for amplitude, _ in rows}) < 2 or any(amplitude <= 0 or current <= 0 for amplitude, current in rows):
+        raise spice.DataError(f"the compression table needs two amplitudes and positive currents: {rows}")
+    xs = [amplitude ** 2 for amplitude, _ in rows]
+    ys = [current / amplitude for amplitude, current in rows]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    first = mean_y - slope * mean_x
+    if first <= 0:
+        raise spice.DataError("the fitted small-signal conversion is not positive")
+    return 4 / 3 * slope / first
+
+
+def read_compression(path):
+    rows = []
+    path = Path(path)
+    if not path.is_file():
+        raise spice.DataError(f"{path} is missing")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            if len(words) != 3 or words[0] != "compression":
+                raise ValueError
+            rows.append((float(words[1]), float(words[2])))
+        except ValueError:
+            raise spice.DataError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    if not rows:
+        raise spice.DataError(f"{path} holds no data")
+    return rows
+
+
+# TIA INPUTS
+def tia_c3(found):
+    """c3 of i_out = i + c3 i^3 at the TIA inputs from the two-tone run on I, and its phase.
+
+    The product at 2 f1 - f2 is 3/4 c3 A^2 conj(B) for phasors A and B of the tones, and reaches
+    the output through Z_II at 2 MHz. The circuit's product is not in phase with a memoryless
+    cubic's (memory at 100 and 198 MHz), so c3 keeps the product's size with the compressing
+    sign, under which it adds to the LNTA's product rather than cancelling it, and the phase is
+    printed.
+    """
+    try:
+        value = {name: complex(float(found[name + "_re"]), float(found[name + "_im"]))
+                 for name in ("zii", "product", "first", "second")}
+    except KeyError as missing:
+        raise spice.DataError(f"the two-tone run printed no {missing}") from None
+    drive = 0.75 * value["zii"] * value["first"] ** 2 * value["second"].conjugate()
+    if drive == 0:
+        raise spice.DataError("the two-tone run has no drive at the TIA inputs")
+    ratio = value["product"] / drive
+    return -abs(ratio), math.degrees(math.atan2(ratio.imag, ratio.real))
+
+
+# PARAMETERS
+def noise_densities(folder, kelvin):
+    """LNTA noise at the EMF with the source taken out (V^2/Hz) and baseband noise at i_d (A^2/Hz)."""
+    rf, baseband = noise.read_rf(folder), noise.read_baseband(folder)
+    source = 4 * BOLTZMANN * kelvin * SOURCE_OHM
+    lnta = rf.at(noise.LO_HZ + WANTED_HZ, 1) - source
+    if lnta < -1e-6 * source:
+        raise spice.DataError("the noise at the EMF lies below the source's own")
+    lnta = max(lnta, 0.0)
+    transimpedance = baseband.point(WANTED_HZ, 2)
+    return lnta, baseband.point(WANTED_HZ, 1) / transimpedance
+
+
+def write_parameters(path, values):
+    lines = [f"{name} {value:.9e}" if isinstance(value, float) else f"{name} {value}" for name, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(arguments):
+    if len(arguments) != 5:
+        raise SystemExit("usage: python3 -m hayrick.model TRIM NOISE MODEL_RF MODEL_TWO_TONE CHAIN")
+    trim_template, noise_template, rf_template, two_tone_template, chain_template = arguments
+    folder = spice.environment_path("SIGNOFF_DIR")
+    try:
+        kelvin = float(os.environ.get("SIGNOFF_TEMP", "")) + 273.15
+    except ValueError:
+        raise SystemExit("model: SIGNOFF_TEMP is not a temperature in C") from None
+    try:
+        crf_ff, result, setting = trim.trimmed(trim_template, folder)
+        poles = {code: fit_pole(read_pole(folder, code)) for code in trim.CODES}
+        # Where the search found no centre there is no wanted channel to refer a two-tone product
+        # or a transistor gain to, so neither run is made and the model's IIP3 and gain error
+        # stay unmeasured; the chain's transient is the bench's longest run.
+        centred = result.code not in result.edges
+
+        found = dict(spice.figures(spice.run(spice.write_deck(noise_template, folder, prelude=setting), folder)))
+        lnta_noise, baseband_noise = noise_densities(folder, kelvin)
+        level = float(found["tia_level_v"])
+
+        spice.run(spice.write_deck(rf_template, folder, prelude=[f"alterparam tia_level={level:.6f}", "reset"]), folder)
+        gains = [(frequency - noise.LO_HZ, gain) for frequency, gain in spice.read_table(Path(folder) / "model_rf_gain.txt", 2)]
+        wanted = [gain for offset, gain in gains if abs(offset - WANTED_HZ) < 1]
+        if len(wanted) != 1:
+            raise spice.DataError("the RF gain table has no single point at the wanted channel")
+        ratio = compression_ratio(read_compression(Path(folder) / "model_rf_compression.txt"))
+
+        c3, c3_phase = 0.0, None
+        if centred:
+            two_tone = dict(spice.figures(spice.run(spice.write_deck(two_tone_template, folder, prelude=setting), folder)))
+            c3, c3_phase = tia_c3(two_tone)
+        parameters = {
+            "lnta_gm_s": wanted[0],
+            "lnta_half_bandwidth_hz": rf_bandwidth(gains),
+            "lnta_g3": ratio * wanted[0],
+            "lnta_noise_v2hz": lnta_noise,
+            "mixer_conversion": noise.MIXER_CONVERSION,
+            "mixer_if_share": read_share(folder, result.code),
+            "tia_c3": c3,
+            "baseband_noise_a2hz": baseband_noise,
+            "code": result.code,
+            "temperature_k": kelvin,
+        }
+        for code, pole in poles.items():
+            parameters[f"load_centre_hz_{code}"] = pole.centre_hz
+            parameters[f"load_half_bandwidth_hz_{code}"] = pole.half_bandwidth_hz
+            parameters[f"load_zt_ohm_{code}"] = pole.zt_ohm
+        write_parameters(Path(folder) / "model.params", parameters)
+        modelled = rtl.run_both(Path(folder) / "model.params", "figures")
+
+        if centred:
+            measured, transistor_gain = chain.measure(trim_template, chain_template, folder, setting, result.code)
+        model_gain = float(modelled["gain_db"])
+    except KeyError as missing:
+        raise SystemExit(f"model: no figure {missing}") from None
+    except (spice.DataError, spice.SimulationError, rtl.ModelError) as error:
+        raise SystemExit(f"model: {error}") from None
+
+    print(f"code = {result.code}")
+    print(f"crf_ff = {crf_ff:.4f}")
+    for name, value in parameters.items():
+        print(f"parameter {name} {value}")
+    if centred:
+        print(f"tia_c3_phase_deg = {c3_phase:.1f}")
+    for name, value in modelled.items():
+        print(f"model {name} = {value}")
+    print(f"model_gain_db = {model_gain:.3f}")
+    if centred:
+        print(f"conversion_ms = {measured['conversion_ms']}")
+        print(f"zt_kohm = {measured['zt_kohm']}")
+        print(f"transistor_gain_db = {transistor_gain:.3f}")
+        print(f"gain_error_db = {abs(model_gain - transistor_gain):.3f}")
+    else:
+        print(f"no wanted channel: the wanted response of code {result.code} peaks at the search's edge, so "
+              "neither the two-tone run nor the chain ran, and gain_error_db and iip3_oob_dbm are not measured")
+    print(f"image_rejection_db = {float(modelled['image_rejection_db']):.3f}")
+    if centred:
+        print(f"iip3_oob_dbm = {float(modelled['iip3_oob_dbm']):.3f}")
+    print("estimate from input-referred densities at the wanted channel")
+    print(f"model_nf_db = {float(modelled['nf_db']):.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,207 @@
+import cmath
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hayrick import model, spice, trim
+
+CASES = Path(__file__).parent / "cases"
+
+# A first-order complex pole, H(f) = K / (1 + j (f - fc) / B), with K = 1e5 at 0.3 rad.
+K = cmath.rect(1e5, 0.3)
+CENTRE_HZ = 2.0e6
+HALF_HZ = 0.8e6
+FREQUENCIES = [1e6 + step * 0.25e6 for step in range(9)]
+# Points outside the fit band carry a second pole that the fit must not see.
+OUTSIDE = [0.5e6, 5e6]
+
+
+def pole(frequency, centre=CENTRE_HZ):
+    return K / (1 + 1j * (frequency - centre) / HALF_HZ)
+
+
+def write_pole_tables(folder, code, centre=CENTRE_HZ, share=0.8, conjugate_image=True):
+    """The search's transimpedance tables: v_I / i_d,I for Q leading I (H(+f)) and for Q lagging,
+    whose I phasor is the conjugate of H(-f)."""
+    for sequence, name in ((trim.WANTED, "wanted"), (trim.IMAGE, "image")):
+        lines = [" frequency zt_re zt_im share"]
+        for frequency in sorted(FREQUENCIES + OUTSIDE):
+            value = pole(frequency, centre) if sequence == trim.WANTED else pole(-frequency, centre)
+            if frequency in OUTSIDE:
+                value *= 2
+            if sequence == trim.IMAGE and conjugate_image:
+                value = value.conjugate()
+            lines.append(f"{frequency:.6e} {value.real:.9e} {value.imag:.9e} {share:.6f}")
+        (Path(folder) / f"trim_code{code}_{name}_zt.txt").write_text("\n".join(lines) + "\n")
+
+
+# COMPLEX POLE
+def test_known_pole_from_its_tables(tmp_path):
+    write_pole_tables(tmp_path, 3)
+    fitted = model.fit_pole(model.read_pole(tmp_path, 3))
+    assert fitted.centre_hz == pytest.approx(2.0e6, rel=1e-6)
+    assert fitted.half_bandwidth_hz == pytest.approx(0.8e6, rel=1e-6)
+    assert fitted.zt_ohm == pytest.approx(1e5, rel=1e-6)
+
+
+def test_mirrored_pole_has_a_negative_centre(tmp_path):
+    write_pole_tables(tmp_path, 0, centre=-2.0e6)
+    fitted = model.fit_pole(model.read_pole(tmp_path, 0))
+    assert fitted.centre_hz == pytest.approx(-2.0e6, rel=1e-6)
+    assert fitted.half_bandwidth_hz == pytest.approx(0.8e6, rel=1e-6)
+
+
+def test_image_phasors_taken_as_they_are_give_no_stable_pole(tmp_path):
+    # Without the conjugate the image points lie on another pole's line, and the fit fails.
+    write_pole_tables(tmp_path, 1, conjugate_image=False)
+    with pytest.raises(spice.DataError, match="not stable"):
+        model.fit_pole(model.read_pole(tmp_path, 1))
+
+
+def test_growing_response_is_not_a_stable_pole():
+    points = [(frequency, K / (1 - 1j * (frequency - CENTRE_HZ) / HALF_HZ)) for frequency in FREQUENCIES]
+    with pytest.raises(spice.DataError, match="not stable"):
+        model.fit_pole(points)
+
+
+def test_two_points_do_not_fix_a_pole():
+    with pytest.raises(spice.DataError):
+        model.fit_pole([(1e6, pole(1e6)), (2e6, pole(2e6))])
+
+
+def test_share_at_the_wanted_channel(tmp_path):
+    write_pole_tables(tmp_path, 4, share=0.837)
+    assert model.read_share(tmp_path, 4) == pytest.approx(0.837, abs=1e-6)
+
+
+def test_share_between_points(tmp_path):
+    # 0.80 at 1.9 MHz and 0.84 at 2.1 MHz give 0.82 at 2 MHz.
+    (tmp_path / "trim_code4_wanted_zt.txt").write_text(
+        " frequency zt_re zt_im share\n1.9e6 1e5 0 0.80\n2.1e6 1e5 0 0.84\n")
+    assert model.read_share(tmp_path, 4) == pytest.approx(0.82, abs=1e-9)
+    (tmp_path / "trim_code4_wanted_zt.txt").write_text(" frequency zt_re zt_im share\n2.1e6 1e5 0 0.84\n2.3e6 1e5 0 0.85\n")
+    with pytest.raises(spice.DataError, match="span"):
+        model.read_share(tmp_path, 4)
+
+
+def test_share_above_one_fails(tmp_path):
+    write_pole_tables(tmp_path, 4, share=2.0)
+    with pytest.raises(spice.DataError):
+        model.read_share(tmp_path, 4)
+
+
+def test_missing_and_garbled_pole_tables_fail(tmp_path):
+    write_pole_tables(tmp_path, 2)
+    (tmp_path / "trim_code2_image_zt.txt").unlink()
+    with pytest.raises(spice.DataError, match="missing"):
+        model.read_pole(tmp_path, 2)
+    write_pole_tables(tmp_path, 2)
+    target = tmp_path / "trim_code2_wanted_zt.txt"
+    target.write_text(target.read_text().replace("0.800000", "0.8o0000", 1))
+    with pytest.raises(spice.DataError, match="cannot read"):
+        model.read_pole(tmp_path, 2)
+
+
+# LNTA
+def test_roll_off_about_the_lo():
+    # G0 = 5 mS and B = 300 MHz: G(f) = G0 / sqrt(1 + (f / B)^2).
+    gains = [(offset, 5e-3 / math.sqrt(1 + (offset / 300e6) ** 2)) for offset in (-198e6, -100e6, 2e6, 100e6, 198e6)]
+    assert model.rf_bandwidth(gains) == pytest.approx(300e6, rel=1e-6)
+    assert model.rf_bandwidth(list(reversed(gains))) == pytest.approx(300e6, rel=1e-6)
+
+
+def test_flat_gain_has_no_roll_off():
+    gains = [(offset, 5e-3) for offset in (-198e6, -100e6, 2e6, 100e6, 198e6)]
+    assert model.rf_bandwidth(gains) == model.FLAT_HZ
+
+
+def test_zero_gain_fails():
+    with pytest.raises(spice.DataError):
+        model.rf_bandwidth([(-100e6, 5e-3), (2e6, 0.0), (100e6, 5e-3)])
+
+
+def test_compression_of_a_known_cubic():
+    # g1 = 5 mS and g3 = -0.04 A/V^3: I1 = g1 A + 3/4 g3 A^3, so g3 / g1 = -8 per V^2.
+    rows = [(amplitude, 5e-3 * amplitude - 0.03 * amplitude ** 3) for amplitude in (0.02, 0.06, 0.1)]
+    assert model.compression_ratio(rows) == pytest.approx(-8.0, rel=1e-6)
+    assert model.compression_ratio(list(reversed(rows))) == pytest.approx(-8.0, rel=1e-6)
+
+
+def test_compression_needs_two_amplitudes():
+    with pytest.raises(spice.DataError):
+        model.compression_ratio([(0.05, 2.5e-4), (0.05, 2.5e-4)])
+
+
+def test_compression_table_read_and_garbled(tmp_path):
+    table = tmp_path / "model_rf_compression.txt"
+    table.write_text("compression 0.02 9.65531E-05\ncompression 0.06 0.000284404\n")
+    assert model.read_compression(table) == [(0.02, 9.65531e-05), (0.06, 0.000284404)]
+    table.write_text("compression 0.02 9.65531E-05\ncompression 0.06\n")
+    with pytest.raises(spice.DataError, match="cannot read"):
+        model.read_compression(table)
+    with pytest.raises(spice.DataError, match="missing"):
+        model.read_compression(tmp_path / "absent.txt")
+
+
+# TIA INPUTS
+def two_tone(product):
+    # Z_II = 200 kohm, both tones 20 uA at zero phase.
+    return {"zii_re": "2e5", "zii_im": "0", "first_re": "2e-5", "first_im": "0", "second_re": "2e-5",
+            "second_im": "0", "product_re": str(product.real), "product_im": str(product.imag)}
+
+
+def test_tia_cubic_of_a_known_product():
+    # c3 = -5e6 per A^2: 3/4 x 5e6 x 2e5 x (2e-5)^2 x 2e-5 = 6e-3 V at 2 MHz, in antiphase.
+    c3, phase = model.tia_c3(two_tone(complex(-6e-3, 0)))
+    assert c3 == pytest.approx(-5e6, rel=1e-6)
+    assert abs(phase) == pytest.approx(180, abs=1e-6)
+
+
+def test_tia_cubic_keeps_the_compressing_sign():
+    c3, phase = model.tia_c3(two_tone(complex(0, 6e-3)))
+    assert c3 == pytest.approx(-5e6, rel=1e-6)
+    assert phase == pytest.approx(90, abs=1e-6)
+
+
+def test_tia_cubic_missing_figure_fails():
+    found = two_tone(complex(-6e-3, 0))
+    del found["second_im"]
+    with pytest.raises(spice.DataError):
+        model.tia_c3(found)
+
+
+# NOISE
+def test_noise_of_a_matched_attenuator():
+    # Loss 2 at 290 K: the EMF sees twice the source's 4 k 290 K 50 ohm = 8.0078e-19 V^2/Hz.
+    lnta, baseband = model.noise_densities(CASES / "nf_attenuator_290", 290.0)
+    assert lnta == pytest.approx(8.0078e-19, rel=1e-4)
+    assert baseband == 0
+
+
+def test_baseband_noise_at_i_d():
+    # 3.2454e-15 V^2/Hz at the output over |Z_T|^2 = 4e10 is 8.1135e-26 A^2/Hz.
+    lnta, baseband = model.noise_densities(CASES / "nf_baseband_known", 290.0)
+    assert lnta == pytest.approx(0, abs=1e-24)
+    assert baseband == pytest.approx(8.1135e-26, rel=1e-4)
+
+
+def test_noise_below_the_source_fails():
+    with pytest.raises(spice.DataError, match="below"):
+        model.noise_densities(CASES / "nf_attenuator_290", 700.0)
+
+
+def test_missing_noise_table_fails(tmp_path):
+    for path in (CASES / "nf_baseband_known").iterdir():
+        shutil.copy(path, tmp_path)
+    (tmp_path / "if_noise.txt").unlink()
+    with pytest.raises(spice.DataError, match="missing"):
+        model.noise_densities(tmp_path, 290.0)
+
+
+# PARAMETER FILE
+def test_parameter_file_lines(tmp_path):
+    path = tmp_path / "model.params"
+    model.write_parameters(path, {"lnta_gm_s": 4.87e-3, "code": 4})
+    assert path.read_text() == "lnta_gm_s 4.870000000e-03\ncode 4\n"
