@@ -29,55 +29,73 @@ The IP needs no logic to run. The trim word and the four LO phases are pins, dri
 
 The baseband (both TIAs and the complex load) is drawn in Magic and every figure below simulates
 its extracted netlist (Magic's capacitance extraction, parallel fingers merged), with the LNTA,
-mixer and bias cell as schematics with estimated wire loads and the kit's junction areas. All come
-from the run `signoff run signoff/hayrick_front.toml` of the sign-off configuration (kind models).
+mixer and bias cell as schematics with estimated wire loads and the kit's junction areas. The
+model rows come from the real-number SystemVerilog model, run in Icarus and Verilator with the
+parameters of block runs at the same corner. All come from one run of `signoff run
+signoff/hayrick_front.toml` (kind models) on the circuits, benches and model of this revision.
 The noise figure is an estimate from `.noise` with the mixer replaced by its small-signal
 equivalent.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 40 | 51.3 | 51.5 | 50.8 | 51.1 | 50.9 |
-| Gain implied by the noise bench (dB, for comparison) | | 51.8 | 51.9 | 51.3 | 51.2 | 51.3 |
-| Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 8.13 | 7.22 | **9.60** | 6.70 | 8.90 |
-| S11, 2.40 to 2.48 GHz (dB) | <= -9 | -24.5 | -27.1 | -23.7 | -18.6 | -23.0 |
-| Image rejection after trim (dB) | >= 10 | 15.6 | 15.5 | 15.4 | 15.0 | 15.6 |
-| Trim code picked | | 4 | 3 | 1 | 7 | 5 |
-| Trimmed centre (MHz) | 1.8 to 2.2 | 1.93 | 1.95 | 1.95 | 2.18 | 2.00 |
-| Untrimmed centre, code 4 (MHz) | report | 1.93 | 1.77 | 1.49 | 2.59 | 2.11 |
-| Switched capacitance at the RF node (fF) | <= 100 (project row) | 94.6 | 97.1 | 98.0 | 91.3 | 90.8 |
-| I/Q common-mode loop gain (dB) | <= -10 | -15.5 | -16.9 | -15.2 | -14.6 | -13.6 |
-| Q against I at the TIA inputs (deg) | 80 to 100 | 89.6 | 89.2 | 90.0 | 90.0 | 89.7 |
-| Supply power (mW) | <= 2.8 at tt | 1.67 | | | | |
-| LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| TIA boost loop overshoot (%) | <= 20 | 7.9 | 9.8 | 6.1 | 11.4 | 6.0 |
-| TIA bias loop overshoot (%) | <= 20 | 0.8 | 0.8 | 0.7 | 0.8 | 0.7 |
-| Start-up (us) | <= 20 | 5.2 | 6.9 | 7.6 | 3.6 | 3.9 |
-| Smallest margin beyond saturation (V) | >= 0.1 (project row) | **-0.076** | **-0.090** | **-0.121** | **0.004** | **-0.038** |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain (dB) | >= 40 | 51.4 | 51.5 | 50.9 | 51.2 | 50.9 | transistors |
+| Gain implied by the noise bench (dB, for comparison) | | 51.8 | 51.9 | 51.3 | 51.2 | 51.3 | estimate |
+| Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 8.13 | 7.22 | **9.60** | 6.70 | 8.90 | estimate |
+| S11, 2.40 to 2.48 GHz (dB) | <= -9 | -24.5 | -27.1 | -23.7 | -18.6 | -23.0 | transistors |
+| Image rejection after trim (dB) | >= 10 | 15.6 | 15.5 | 15.4 | 15.0 | 15.6 | extracted baseband |
+| Trim code picked | | 4 | 3 | 1 | 7 | 5 | extracted baseband |
+| Trimmed centre (MHz) | 1.8 to 2.2 | 1.93 | 1.95 | 1.95 | 2.18 | 2.00 | extracted baseband |
+| Untrimmed centre, code 4 (MHz) | report | 1.93 | 1.77 | 1.49 | 2.59 | 2.11 | extracted baseband |
+| Switched capacitance at the RF node (fF) | <= 100 (project row) | 94.6 | 97.1 | 98.0 | 91.3 | 90.8 | transistors |
+| I/Q common-mode loop gain (dB) | <= -10 | -15.5 | -16.9 | -15.2 | -14.6 | -13.6 | extracted baseband |
+| Q against I at the TIA inputs (deg) | 80 to 100 | 87.6 | 87.3 | 89.3 | 89.7 | 88.5 | transistors |
+| Supply power (mW) | <= 2.8 at tt | 1.67 | | | | | transistors |
+| LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | transistors |
+| TIA boost loop overshoot (%) | <= 20 | 7.9 | 9.8 | 6.1 | 11.4 | 6.0 | transistors |
+| TIA bias loop overshoot (%) | <= 20 | 0.8 | 0.8 | 0.7 | 0.8 | 0.7 | transistors |
+| Start-up (us) | <= 20 | 5.2 | 6.9 | 7.6 | 3.6 | 3.9 | transistors |
+| Smallest margin beyond saturation (V) | >= 0.1 (project row) | **-0.076** | **-0.090** | **-0.121** | **0.004** | **-0.038** | transistors |
+| Model against transistor gain (dB) | <= 1 | 0.21 | 0.16 | 0.19 | 0.08 | 0.25 | model and transistors |
+| Out-of-band IIP3, tones 100 and 198 MHz from the LO (dBm) | >= -12 (stretch) | -6.3 | -7.4 | -5.3 | -7.6 | -5.0 | model |
+| Image rejection after trim, model (dB) | >= 10 (project row) | 15.8 | 15.7 | 15.8 | 15.1 | 15.7 | model |
 
-The LNTA level loop's step response is monotonic. A 60 us scratch run of the stability deck at
-ss_cold moved the PMOS gate by less than 1 uV after 6 us, so the bench's 6 us window holds its
-settled value.
+"Transistors" is the extracted baseband with the other blocks as schematics. The LNTA level
+loop's step response is monotonic. A 60 us scratch run of the stability deck at ss_cold moved
+the PMOS gate by less than 1 uV after 6 us, so the bench's 6 us window holds its settled value.
 
-The 20-sample mismatch runs at tt give a worst image rejection of 13.6 dB and a worst
-common-mode loop gain of -14.5 dB. The chain bench also prints the RF-to-TIA conversion
-(0.87 mS at tt), the baseband transimpedance at 2 MHz (422 kohm at tt) and the largest switch VGS
+The 20-sample mismatch runs at tt give a worst image rejection of 12.9 dB and a worst
+common-mode loop gain of -15.0 dB. The chain bench also prints the RF-to-TIA conversion
+(0.88 mS at tt), the baseband transimpedance at 2 MHz (422 kohm at tt) and the largest switch VGS
 of the run (1.10 V at tt, 1.21 V at ff_cold). The gain that the noise bench's two runs imply
 lies within 0.5 dB of chain's at every corner. Figures in bold miss their limit and stand in
-`signoff/pending` with their reasons, as do the parts of the specification that are not built
-yet (the model, its records and fault, the datasheet and the redrawn schematics). The noise
-figure misses at ss_hot after three recorded attempts (doc/noise.md). The margin row misses in
-the LNTA stack, which cannot give four devices 0.1 V each in 1.08 V, and in the lo_bias
-generator (doc/failures.md). Every baseband device keeps 0.106 V or more.
+`signoff/pending` with their reasons. The noise figure misses at ss_hot after three recorded
+attempts (doc/noise.md). The margin row misses in the LNTA stack, which cannot give four devices
+0.1 V each in 1.08 V, and in the lo_bias generator (doc/failures.md). Every baseband device keeps
+0.106 V or more.
+
+The model bench (`hayrick.model`) runs, at each corner, the C_rf probe, the trim search, a fit
+of a first-order complex pole to each code's transimpedance from the search's runs, the noise
+bench's deck, the LNTA at RF (gain around the LO and compression at 100 MHz from it), and a
+two-tone run of the baseband at 100 and 198 MHz. It writes the model's parameters, runs the model
+in both simulators (which must print the same figures) and then the chain's own transient and Z_T
+at the picked code. Where the search finds no centre, as under the polarity fault, there is no
+wanted channel, so the bench makes neither the two-tone run nor the chain and leaves the gain
+error and the IIP3 unmeasured. The model's gain lies within 0.25 dB of the transistors' at every
+corner. The model's records (the image-rejection sweep of every code and the two-tone records at
+every corner) are in `records/`, and the datasheet is doc/datasheet.md.
 
 The drawn baseband is 333 x 370 um (doc/baseband_layout.png). `signoff run
 signoff/baseband.toml` (kind analog) holds its DRC, its LVS and the common-mode loop gain on
 Magic's extraction as it is, and ends SIGNOFF PASS. The crossing corners are recorded in
 doc/crossings.md.
 
-Two planted faults guard the built parts. `lnta_ota_inputs_swapped` exchanges the taps at the
+Four planted faults guard the built parts. `lnta_ota_inputs_swapped` exchanges the taps at the
 input pair of the LNTA level loop's OTA, which latches the loop and fails the start-up row at
-every corner. `missing_via` drops a via on a gate of the cross-coupled quad, which fails LVS of
-the drawn baseband.
+every corner. `iq_polarity` wires the I/Q cross-coupling of the complex load with the wrong
+polarity, in the schematic and in the drawn quad alike, so the complex pole turns the other way:
+it fails `image_rejection` on the transistors and, as `iq_polarity_model`, the model's own image
+rejection. `missing_via` drops a via on a gate of the cross-coupled quad, which fails LVS of the
+drawn baseband.
 
 ## Using it
 
@@ -87,17 +105,20 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the schematics, draws the baseband and extracts it |
+| `make` | Netlists the schematics, draws the baseband and extracts it, builds the model in Icarus and Verilator |
 | `make chain` | Runs the whole chain at the typical corner |
 | `make test` | Runs the unit tests, then `signoff run` on signoff/baseband.toml and signoff/hayrick_front.toml, whole |
+| `make records` | Runs the model bench at every corner and writes the model's records to `records/` (outside CI) |
+| `make plots` | Runs s11, noise and trim at every corner and writes the datasheet's curves to `doc/` (outside CI) |
 | `make layout-plot` | Writes doc/baseband_layout.png from the drawn baseband |
 | `make crossings` | Runs every bench at the crossing corners of crossings/crossings.toml (outside CI) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
-`signoff/pending`. A chain run takes about 14 CPU minutes at one corner on the extracted
-baseband, the stability run about 8, and the other benches 1 to 5. In a fresh clone with an
-empty HOME, `.ci/run` took 29 minutes of wall time and 190 CPU minutes on 8 cores, of which
-`signoff run signoff/baseband.toml` took about one minute.
+`signoff/pending`. With eight runs sharing the 8 cores, a chain run takes 7 to 9 minutes at one
+corner on the extracted baseband, a model run about 9 (its chain transient included), the
+stability run about 3, and the other benches under 2. `signoff run signoff/hayrick_front.toml`
+took 22 minutes of wall time and 132 CPU minutes on 8 cores (19.6 minutes for the rows, 2.4 for
+the three faults), and `signoff run signoff/baseband.toml` under one minute.
 
 ## Ports
 
@@ -118,11 +139,13 @@ the TIA inputs of I+, Q+, I- and Q-, so Q leads I by 90 degrees for the wanted c
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells and their symbols: lnta, mixer, tia, cgm_load, bias |
+| `model/` | Real-number SystemVerilog model: lnta, mixer, tia, complex_load, receiver and its bench |
+| `records/` | The model's image-rejection sweeps and two-tone records per corner, generated by `make records` |
 | `netlist/` | Hand-written levels above them: baseband, hayrick_front |
 | `benches/` | ngspice testbenches, one per bench of the locked limits, and their shared sources |
 | `layout/` | Magic script of the baseband layout and its plot |
-| `hayrick/` | Trim-code search, NF-combining script, chain gain, noise contributors, saturation margins, finger merge |
-| `tests/` | Unit tests; `tests/cases/` holds their inputs, written by `tests/cases/make_cases.py`; `tests/faults/` the planted faults |
+| `hayrick/` | Trim-code search, NF-combining script, chain gain, C_rf ring, model parameters and runner, records, noise contributors, saturation margins, finger merge |
+| `tests/` | Unit tests; `tests/cases/` holds their inputs, written by `tests/cases/make_cases.py` except the model's hand-typed `model_known.params`; `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configurations, the locked limits and the open items |
 | `crossings/` | Configuration of the crossing corners, kept out of sign-off |
-| `doc/` | Design review, design failures, noise tables, crossings, layout plot |
+| `doc/` | Datasheet and its plots (generated by `make plots` and `make layout-plot`), design review, design failures, noise tables, crossings |

@@ -167,3 +167,41 @@ where they miss a row of the specification.
 - **Noise plots numbered by analysis.** A one-point noise run with a contributor summary makes its
   spectral plot alone, so fixed plot names picked the wrong sweep. The deck prints each dump right
   after its run, and hayrick.contributors refuses a dump at the wrong frequency.
+- **Every operating point slowed by the C_rf probe.** The probe (its own LNTA, mixer with the LO
+  low, bias cell and baseband) sat beside each bench's circuit, and their joint operating point
+  needed gmin stepping of some 250 iterations each time; a trim search took 67 s, of which 60 s
+  went to its sixteen operating points, and 15 s without the probe. The probe is now a deck of
+  its own (benches/rf_node.sp) whose ring length the bench's deck receives, and the stability
+  deck reads C_rf at its own mixer. A bench run without the ring fails, because lring's default
+  of zero is not a length that the rppd model accepts.
+- **Stability probes lost in a command bench.** Run through hayrick.ring, the stability deck
+  asked for v(xdut.xtia_i.boost_p), which the extracted baseband names xtia_i_boost_p, and every
+  measure failed. signoff maps such probes in a deck only, so the stability bench stays a deck.
+
+## Model
+- **Model gain 2.2 dB above the transistors'.** The first model took i_d as 0.2251 of the
+  held-on switch's RF current, but a sixth of the mixer's current circulates in the ring
+  (the switched C_rf) and never reaches the TIA. The model bench now reads the share that enters
+  the TIA inputs from the pole runs (0.837 at tt), and the mixer applies it. The noise density
+  stays referred to the mixer's whole current, as the NF script refers it.
+- **TIA third-order product out of phase with a cubic.** The baseband's product at 2 MHz from
+  tones at 100 and 198 MHz lies 68 degrees off the phase of a memoryless cubic at tt, a sign of
+  memory at those frequencies. With the sign of its in-phase part the model's TIA expanded while
+  the LNTA compressed, the two products cancelled in part, and the model read an out-of-band IIP3
+  of +10.4 dBm at tt. A memoryless model cannot carry that phase, so it keeps the product's size
+  with the compressing sign, under which the two products add, and the bench prints the phase.
+  The product also moves with the window: read from 1.5 to 2 us instead of 1 to 1.5 us it came out
+  25 % smaller at tt, because the start of the tones still rings in the complex pole. The bench
+  keeps the 1 to 1.5 us window (0.2 ns steps, which gave the same product as 0.1 ns within 3 %),
+  so the TIA's share of the model's IIP3 carries that uncertainty, about 1 dB.
+- **Model-moving fault at 10 minutes.** Under the polarity fault the model bench ran every block
+  run at five corners on the two cores that a fault gets, and the two-tone run alone took two
+  minutes a corner. The pole fit now reads the trim search's own tables, and where the search
+  finds no centre (every code of a mirrored pole peaks at the sweep's edge) the bench makes
+  neither the two-tone run nor the chain, whose products need a wanted channel to be referred to.
+- **Verilator build of 17 MB.** The parameter-name lookup was inlined with its loops unrolled into
+  every caller, which took nearly two minutes to compile. The names are now built once into an
+  array and the lookup is kept out of line.
+- **A linear model read IIP3 = +29 dBm.** Switching the two strong tones on leaves a trace of a
+  tone at 2 MHz after ten time constants. A product below 1e-6 of a tone at the input is now read
+  as linear and printed as such.
