@@ -118,7 +118,10 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 corner on the extracted baseband, a model run about 9 (its chain transient included), the
 stability run about 3, and the other benches under 2. `signoff run signoff/hayrick_front.toml`
 took 22 minutes of wall time and 132 CPU minutes on 8 cores (19.6 minutes for the rows, 2.4 for
-the three faults), and `signoff run signoff/baseband.toml` under one minute.
+the three faults), and `signoff run signoff/baseband.toml` under one minute. In a fresh clone of
+commit 2c3690c with an empty HOME, `.ci/run` took 23 minutes of wall time and 123 CPU minutes on
+8 cores, ended with exit 0 (SIGNOFF PASS for signoff/baseband.toml, SIGNOFF OPEN for
+signoff/hayrick_front.toml) and repeated every figure of the tables above.
 
 ## Ports
 
