@@ -61,8 +61,8 @@ xswitch rfnode gate if vss sg13_lv_nmos w=17u l=0.13u ng=8 m=1
 
 * RF NODE PROBE
 * The LNTA, mixer and baseband with the LO pins low and their own supply and bias, for an AC
-* admittance run at the mixer's RF node (benches/rf_node.sp). C_rf then takes in the LNTA output, the
-* coupling capacitor and the wire loads. The rppd bar gives the sheet resistance at the corner.
+* admittance run at the mixer's RF node (benches/rf_node.sp). C_rf then takes in the LNTA output,
+* the coupling capacitor and the wire loads. The rppd bar gives the sheet resistance at the corner.
 .subckt rf_node_probe vss
 vsupply vdd vss {vdd}
 ireference vss iref 10u

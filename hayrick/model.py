@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -177,9 +176,9 @@ def main(arguments):
     trim_template, noise_template, rf_template, two_tone_template, chain_template = arguments
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
-        kelvin = float(os.environ.get("SIGNOFF_TEMP", "")) + 273.15
-    except ValueError:
-        raise SystemExit("model: SIGNOFF_TEMP is not a temperature in C") from None
+        kelvin = spice.corner_kelvin()
+    except spice.SimulationError as error:
+        raise SystemExit(f"model: {error}") from None
     try:
         crf_ff, result, setting = trim.trimmed(trim_template, folder)
         poles = {code: fit_pole(read_pole(folder, code)) for code in trim.CODES}

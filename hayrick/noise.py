@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -160,9 +159,9 @@ def main(arguments):
     trim_template, noise_template = arguments
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
-        kelvin = float(os.environ.get("SIGNOFF_TEMP", "")) + 273.15
-    except ValueError:
-        raise SystemExit("noise: SIGNOFF_TEMP is not a temperature in C") from None
+        kelvin = spice.corner_kelvin()
+    except spice.SimulationError as error:
+        raise SystemExit(f"noise: {error}") from None
     try:
         _, result, setting = trim.trimmed(trim_template, folder)
         code = result.code

@@ -24,6 +24,14 @@ def environment_path(name):
     return Path(value)
 
 
+def corner_kelvin():
+    """The corner's temperature in K, from SIGNOFF_TEMP in C."""
+    try:
+        return float(os.environ.get("SIGNOFF_TEMP", "")) + 273.15
+    except ValueError:
+        raise SimulationError("SIGNOFF_TEMP is not a temperature in C") from None
+
+
 def split_deck(template):
     """The template's circuit and the commands of its control block, without the title line and .end."""
     lines = [line for line in Path(template).read_text().splitlines()[1:] if line.strip().lower() != ".end"]

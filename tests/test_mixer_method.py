@@ -13,3 +13,26 @@ def test_ideal_mixer_conversion(tmp_path):
     found = re.findall(r"(?m)^conversion = (\S+)$", done.stdout)
     assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
     assert float(found[0]) == pytest.approx(0.2251, rel=0.01)
+
+
+def run_case(name, folder):
+    done = subprocess.run(["ngspice", "-b", str(CASES / name)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+def test_compression_read_of_an_ideal_cubic(tmp_path):
+    # I1 = g1 A + 3/4 g3 A^3: 9.976e-5 A at 0.02 V and 4.700e-4 A at 0.1 V, worked by hand.
+    found = dict(re.findall(r"(?m)^compression (\S+) (\S+)$", run_case("ideal_cubic_compression.sp", tmp_path)))
+    assert float(found["0.02"]) == pytest.approx(9.976e-5, rel=0.002)
+    assert float(found["0.1"]) == pytest.approx(4.700e-4, rel=0.002)
+
+
+def test_two_tone_read_of_an_ideal_cubic(tmp_path):
+    # 3/4 x (-5e6) x (20 uA)^2 x 20 uA = -3.0e-8 A at 2 MHz, in antiphase; the 0.2 ns steps read it
+    # about 4 % low.
+    output = run_case("ideal_cubic_two_tone.sp", tmp_path)
+    real = float(re.findall(r"(?m)^product_re = (\S+)$", output)[0])
+    imaginary = float(re.findall(r"(?m)^product_im = (\S+)$", output)[0])
+    assert real == pytest.approx(-3.0e-8, rel=0.06)
+    assert abs(imaginary) < 0.01 * abs(real)

@@ -205,3 +205,15 @@ def test_parameter_file_lines(tmp_path):
     path = tmp_path / "model.params"
     model.write_parameters(path, {"lnta_gm_s": 4.87e-3, "code": 4})
     assert path.read_text() == "lnta_gm_s 4.870000000e-03\ncode 4\n"
+
+
+# CORNER
+def test_corner_temperature(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert spice.corner_kelvin() == pytest.approx(233.15)
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(spice.SimulationError):
+        spice.corner_kelvin()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(spice.SimulationError):
+        spice.corner_kelvin()

@@ -153,7 +153,10 @@ phase of a memoryless cubic, which the model cannot carry, so the model keeps it
 compressing sign, under which the LNTA's and the TIA's products add. The IIP3 is therefore a
 pessimistic figure of the model. The baseband's product also moved by 25 % when it was read
 0.5 us later at tt, because the start of the tones still rings in the complex pole, so the TIA's
-share of the IIP3 is known to about 1 dB (doc/failures.md).
+share of the IIP3 is known to about 1 dB (doc/failures.md). The compression and two-tone reads
+themselves were checked in ngspice on an ideal cubic (tests/test_mixer_method.py): the
+fundamental within 0.2 % of the hand-worked value, and the product in antiphase and 4 % low at
+the bench's 0.2 ns steps.
 
 ![Wanted and image gain against IF offset at the picked code, from the model](image_rejection.png)
 

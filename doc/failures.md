@@ -174,6 +174,10 @@ where they miss a row of the specification.
   its own (benches/rf_node.sp) whose ring length the bench's deck receives, and the stability
   deck reads C_rf at its own mixer. A bench run without the ring fails, because lring's default
   of zero is not a length that the rppd model accepts.
+- **Fault patch lost with the redrawn schematic.** The OTA-taps fault patch was written against
+  the old device grid of lnta.sch and no longer applied once the sheet was redrawn; signoff
+  reported the failed patch. It was made again against the new sheet, and its netlist was checked
+  to swap the gates of MA and MB.
 - **Stability probes lost in a command bench.** Run through hayrick.ring, the stability deck
   asked for v(xdut.xtia_i.boost_p), which the extracted baseband names xtia_i_boost_p, and every
   measure failed. signoff maps such probes in a deck only, so the stability bench stays a deck.
@@ -199,6 +203,13 @@ where they miss a row of the specification.
   minutes a corner. The pole fit now reads the trim search's own tables, and where the search
   finds no centre (every code of a mirrored pole peaks at the sweep's edge) the bench makes
   neither the two-tone run nor the chain, whose products need a wanted channel to be referred to.
+- **Model stopped on the mirrored pole.** The model refused a load whose fitted centre is
+  negative, so under the polarity fault the model bench crashed instead of printing a failing
+  image rejection. A negative centre is a pole that turns the other way, and the model now takes
+  it; a unit case checks that a mirrored pole gives minus the hand-worked rejection.
+- **No point at 2 MHz.** The trim search's sweep (100 points a decade from 0.2 MHz) has no point
+  at exactly 2 MHz, so the model bench's first read of the ring share failed at every corner. The
+  share is interpolated between the two neighbouring points.
 - **Verilator build of 17 MB.** The parameter-name lookup was inlined with its loops unrolled into
   every caller, which took nearly two minutes to compile. The names are now built once into an
   array and the lookup is kept out of line.
