@@ -11,19 +11,19 @@ def gain_db(conversion_ms, transimpedance_kohm):
     return 20 * math.log10(conversion_ms * transimpedance_kohm)
 
 
-def measure(trim_template, chain_template, folder, setting, code):
-    """Z_T at 2 MHz on the trim template's baseband and the whole-chain transient, both at code.
+def measure(chain_template, folder, code):
+    """Z_T at 2 MHz from the trim search's tables in folder and the whole-chain transient, both at code.
 
-    setting sets the ring and the code in the trim template; the chain has the real mixer.
+    The search's wanted sweep holds v_I over i_d read at the ammeters between the ring and the TIA
+    inputs, which is Z_T, so Z_T needs no run of its own.
     """
-    deck = spice.write_deck(trim_template, folder, trim.transimpedance_commands(), setting, name="transimpedance")
-    found = dict(spice.figures(spice.run(deck, folder)))
+    found = {"zt_kohm": f"{trim.transimpedance_at(folder, code) / 1000:.6g}"}
     deck = spice.write_deck(chain_template, folder, prelude=trim.code_commands(code))
     found.update(spice.figures(spice.run(deck, folder)))
     try:
         gain = gain_db(float(found["conversion_ms"]), float(found["zt_kohm"]))
     except KeyError as missing:
-        raise spice.DataError(f"no figure {missing} in the chain runs") from None
+        raise spice.DataError(f"no figure {missing} in the chain run") from None
     return found, gain
 
 
@@ -33,8 +33,8 @@ def main(arguments):
     trim_template, chain_template = arguments
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
-        crf_ff, result, setting = trim.trimmed(trim_template, folder)
-        found, gain = measure(trim_template, chain_template, folder, setting, result.code)
+        crf_ff, result, _ = trim.trimmed(trim_template, folder)
+        found, gain = measure(chain_template, folder, result.code)
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"chain: {error}") from None
     print(f"code = {result.code}")

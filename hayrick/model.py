@@ -152,19 +152,49 @@ def tia_c3(found):
     return -abs(ratio), math.degrees(math.atan2(ratio.imag, ratio.real))
 
 
-# PARAMETERS
+# NOISE
+def noise_commands():
+    """Control lines that replace the noise template's own: its TIA level, then the RF noise at the
+    wanted channel and the IF noise and Z_T at 2 MHz, one point each, in the template's table names.
+
+    A one-point noise run without a summary makes its spectral plot alone, so that plot is current.
+    """
+    rf = f"{noise.LO_HZ + WANTED_HZ:.6e}"
+    intermediate = f"{WANTED_HZ:.6e}"
+    return ["set wr_singlescale", "set wr_vecnames",
+            "op", "let level = v(if_ip)", "set level = $&level", 'echo "tia_level_v = $level"',
+            "alterparam tia_level = $level", "reset",
+            f"noise v(sense) vemf lin 1 {rf} {rf}", "let density = inoise_spectrum^2",
+            "wrdata rf_noise.txt density",
+            f"ac lin 1 {intermediate} {intermediate}", "let wanted = mag(v(if_oip) - v(if_oin))^2",
+            "wrdata if_ac_wanted.txt wanted",
+            f"noise v(if_oip, if_oin) iif_ip lin 1 {intermediate} {intermediate}",
+            "let density = onoise_spectrum^2", "wrdata if_noise.txt density"]
+
+
+def spot(path, frequency):
+    """The value of a two-column table at exactly this frequency."""
+    for row_frequency, value in spice.read_table(path, 2):
+        if math.isclose(row_frequency, frequency, rel_tol=1e-9):
+            return value
+    raise spice.DataError(f"{path} has no point at {frequency:.9g} Hz")
+
+
 def noise_densities(folder, kelvin):
     """LNTA noise at the EMF with the source taken out (V^2/Hz) and baseband noise at i_d (A^2/Hz)."""
-    rf, baseband = noise.read_rf(folder), noise.read_baseband(folder)
+    folder = Path(folder)
     source = 4 * BOLTZMANN * kelvin * SOURCE_OHM
-    lnta = rf.at(noise.LO_HZ + WANTED_HZ, 1) - source
+    lnta = spot(folder / "rf_noise.txt", noise.LO_HZ + WANTED_HZ) - source
     if lnta < -1e-6 * source:
         raise spice.DataError("the noise at the EMF lies below the source's own")
     lnta = max(lnta, 0.0)
-    transimpedance = baseband.point(WANTED_HZ, 2)
-    return lnta, baseband.point(WANTED_HZ, 1) / transimpedance
+    transimpedance = spot(folder / "if_ac_wanted.txt", WANTED_HZ)
+    if transimpedance <= 0:
+        raise spice.DataError("the IF run has no transimpedance at the wanted channel")
+    return lnta, spot(folder / "if_noise.txt", WANTED_HZ) / transimpedance
 
 
+# PARAMETERS
 def write_parameters(path, values):
     lines = [f"{name} {value:.9e}" if isinstance(value, float) else f"{name} {value}" for name, value in values.items()]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -187,7 +217,8 @@ def main(arguments):
         # stay unmeasured; the chain's transient is the bench's longest run.
         centred = result.code not in result.edges
 
-        found = dict(spice.figures(spice.run(spice.write_deck(noise_template, folder, prelude=setting), folder)))
+        deck = spice.write_deck(noise_template, folder, noise_commands(), setting, name="model_noise", own_control=False)
+        found = dict(spice.figures(spice.run(deck, folder)))
         lnta_noise, baseband_noise = noise_densities(folder, kelvin)
         level = float(found["tia_level_v"])
 
@@ -222,7 +253,7 @@ def main(arguments):
         modelled = rtl.run_both(Path(folder) / "model.params", "figures")
 
         if centred:
-            measured, transistor_gain = chain.measure(trim_template, chain_template, folder, setting, result.code)
+            measured, transistor_gain = chain.measure(chain_template, folder, result.code)
         model_gain = float(modelled["gain_db"])
     except KeyError as missing:
         raise SystemExit(f"model: no figure {missing}") from None

@@ -43,16 +43,19 @@ def split_deck(template):
     return circuit, blocks[0].strip("\n") if blocks else ""
 
 
-def write_deck(template, folder, commands=(), prelude=(), name=None):
+def write_deck(template, folder, commands=(), prelude=(), name=None, own_control=True):
     """The template with the corner's models and the cells under test.
 
     prelude runs in a control block of its own ahead of the template's, after any control blocks
-    that the template's includes bring; commands follow the template's own control block.
+    that the template's includes bring; commands follow the template's own control block, or
+    replace it when own_control is false.
     """
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
     title = Path(template).read_text().splitlines()[:1] or [""]
     circuit, control = split_deck(template)
+    if not own_control:
+        control = ""
     lines = [title[0], f'.include "{header}"', f'.include "{netlist}"', circuit]
     if prelude:
         lines += [".control", *prelude, ".endc"]

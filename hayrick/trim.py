@@ -32,7 +32,7 @@ class Result:
 
 
 def interpolate(frequency, values, at):
-    """Power at one frequency, linear in log frequency and log power."""
+    """A positive quantity (power, |Z_T|) at one frequency, linear in log frequency and log value."""
     if not frequency[0] <= at <= frequency[-1]:
         raise spice.DataError(f"{at:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
     for index in range(1, len(frequency)):
@@ -40,7 +40,7 @@ def interpolate(frequency, values, at):
             low, high = index - 1, index
             break
     if values[low] <= 0 or values[high] <= 0:
-        raise spice.DataError(f"power at {at:g} Hz is not positive")
+        raise spice.DataError(f"the value at {at:g} Hz is not positive")
     share = math.log(at / frequency[low]) / math.log(frequency[high] / frequency[low])
     return math.exp(math.log(values[low]) + share * math.log(values[high] / values[low]))
 
@@ -135,11 +135,17 @@ def code_commands(code):
     return [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(3)] + ["reset"]
 
 
-def transimpedance_commands():
-    """Control lines that print Z_T at the IF against i_d read by the ammeters at the TIA inputs."""
-    return ["alterparam seq=1", "reset", "ac lin 1 2meg 2meg",
-            "let zt = mag((v(out_ip) - v(out_in)) / ((i(vinput_ip) - i(vinput_in)) / 2))",
-            "let zt_kohm = zt / 1000", 'echo "zt_kohm = $&zt_kohm"']
+def transimpedance_at(folder, code, at=TARGET_HZ):
+    """|Z_T| in ohm of the wanted sequence at one frequency, from the search's table of code."""
+    name = transimpedance_name(code, WANTED)
+    rows = spice.read_table(Path(folder) / name, 4)
+    frequency = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise spice.DataError(f"{name}: frequencies do not rise")
+    try:
+        return interpolate(frequency, [abs(complex(row[1], row[2])) for row in rows], at)
+    except spice.DataError as error:
+        raise spice.DataError(f"{name}: {error}") from None
 
 
 def main(arguments):

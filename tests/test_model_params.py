@@ -200,6 +200,47 @@ def test_missing_noise_table_fails(tmp_path):
         model.noise_densities(tmp_path, 290.0)
 
 
+def write_spot_tables(folder, rf_frequency=2.442e9):
+    # One point each, as the model's short noise run writes them.
+    (folder / "rf_noise.txt").write_text(f" frequency density\n{rf_frequency:.8e} 3.0e-18\n")
+    (folder / "if_ac_wanted.txt").write_text(" frequency wanted\n2.0e+06 1.0e10\n")
+    (folder / "if_noise.txt").write_text(" frequency density\n2.0e+06 2.0e-14\n")
+
+
+def test_noise_from_one_point_tables(tmp_path):
+    # 3.0e-18 V^2/Hz at the EMF less the source's 8.0078e-19 at 290 K is 2.1992e-18 V^2/Hz, and
+    # 2e-14 V^2/Hz over |Z_T|^2 = 1e10 is 2e-24 A^2/Hz.
+    write_spot_tables(tmp_path)
+    lnta, baseband = model.noise_densities(tmp_path, 290.0)
+    assert lnta == pytest.approx(2.1992e-18, rel=1e-4)
+    assert baseband == pytest.approx(2e-24, rel=1e-9)
+
+
+def test_noise_point_off_the_wanted_channel_fails(tmp_path):
+    write_spot_tables(tmp_path, rf_frequency=2.44e9)
+    with pytest.raises(spice.DataError, match="no point"):
+        model.noise_densities(tmp_path, 290.0)
+
+
+def test_short_noise_run_writes_the_tables_that_are_read():
+    lines = model.noise_commands()
+    for name in ("rf_noise.txt", "if_ac_wanted.txt", "if_noise.txt"):
+        assert any(line.startswith("wrdata " + name) for line in lines)
+    assert 'echo "tia_level_v = $level"' in lines
+    assert "noise v(sense) vemf lin 1 2.442000e+09 2.442000e+09" in lines
+
+
+def test_short_noise_deck_keeps_the_circuit_and_drops_the_sweeps(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    template = tmp_path / "noise.sp"
+    template.write_text("* noise template\nr1 a 0 50\n.control\nnoise v(a) v1 lin 13 1g 2g\n.endc\n.end\n")
+    deck = spice.write_deck(template, tmp_path, ["op"], ["alterparam b0=1"], name="short", own_control=False)
+    text = deck.read_text()
+    assert "r1 a 0 50" in text and "lin 13" not in text
+    assert text.count(".control") == 2 and "\nop\n" in text and "alterparam b0=1" in text
+
+
 # PARAMETER FILE
 def test_parameter_file_lines(tmp_path):
     path = tmp_path / "model.params"

@@ -75,3 +75,43 @@ def test_search_writes_each_codes_transimpedance():
         for sequence in (trim.WANTED, trim.IMAGE):
             assert any(line.startswith("wrdata") and trim.transimpedance_name(code, sequence) in line for line in lines)
     assert trim.transimpedance_name(5, trim.IMAGE) == "trim_code5_image_zt.txt"
+
+
+# Z_T FROM THE SEARCH'S TABLES
+def write_transimpedance(folder, code, rows, sequence=trim.WANTED):
+    lines = [" frequency zt_re zt_im share"] + [" ".join(str(value) for value in row) for row in rows]
+    (folder / trim.transimpedance_name(code, sequence)).write_text("\n".join(lines) + "\n")
+
+
+def test_transimpedance_between_points(tmp_path):
+    # |Z_T| is 400 kohm at 1 MHz and 100 kohm at 4 MHz. 2 MHz lies halfway in log frequency, so
+    # log-log interpolation gives sqrt(400 x 100) = 200 kohm. The image table is not read.
+    write_transimpedance(tmp_path, 4, [(1e6, 2.4e5, 3.2e5, 0.8), (4e6, 6e4, -8e4, 0.8)])
+    write_transimpedance(tmp_path, 4, [(1e6, 1e3, 0, 0.8), (4e6, 1e3, 0, 0.8)], trim.IMAGE)
+    assert trim.transimpedance_at(tmp_path, 4) == pytest.approx(2e5, rel=1e-9)
+
+
+def test_transimpedance_on_a_point(tmp_path):
+    # 300 + j 400 kohm at 2 MHz is 500 kohm.
+    write_transimpedance(tmp_path, 2, [(1e6, 1e5, 0, 0.8), (2e6, 3e5, 4e5, 0.8), (4e6, 1e5, 0, 0.8)])
+    assert trim.transimpedance_at(tmp_path, 2) == pytest.approx(5e5, rel=1e-9)
+
+
+def test_transimpedance_missing_garbled_or_short_table_fails(tmp_path):
+    with pytest.raises(spice.DataError, match="missing"):
+        trim.transimpedance_at(tmp_path, 4)
+    write_transimpedance(tmp_path, 4, [(1e6, 2.4e5, 3.2e5, 0.8), (4e6, "6e4?", -8e4, 0.8)])
+    with pytest.raises(spice.DataError, match="cannot read"):
+        trim.transimpedance_at(tmp_path, 4)
+    write_transimpedance(tmp_path, 4, [(1e6, 2.4e5, 3.2e5), (4e6, 6e4, -8e4)])
+    with pytest.raises(spice.DataError, match="columns"):
+        trim.transimpedance_at(tmp_path, 4)
+    write_transimpedance(tmp_path, 4, [(2.5e6, 2.4e5, 3.2e5, 0.8), (4e6, 6e4, -8e4, 0.8)])
+    with pytest.raises(spice.DataError, match="outside"):
+        trim.transimpedance_at(tmp_path, 4)
+    write_transimpedance(tmp_path, 4, [(4e6, 6e4, -8e4, 0.8), (1e6, 2.4e5, 3.2e5, 0.8)])
+    with pytest.raises(spice.DataError, match="rise"):
+        trim.transimpedance_at(tmp_path, 4)
+    write_transimpedance(tmp_path, 4, [(1e6, 0, 0, 0.8), (4e6, 6e4, -8e4, 0.8)])
+    with pytest.raises(spice.DataError, match="not positive"):
+        trim.transimpedance_at(tmp_path, 4)
