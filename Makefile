@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout
 
-.PHONY: all netlists chain test signoff clean layout layout-plot extract crossings model records plots
+.PHONY: all netlists chain test signoff clean layout layout-plot extract crossings model records plots budget
 all: netlists layout extract model
 
 netlists: $(NETLISTS)
@@ -77,6 +77,25 @@ plots: netlists layout extract
 	signoff sim signoff/hayrick_front.toml s11 noise trim --corner $(CORNERS) --samples 0 -j 2 \
 	  --out build/plots > build/plots.log 2>&1; echo "signoff sim exit $$?"; tail -n 3 build/plots.log
 	python3 doc/plots.py --runs build/plots --records records --out doc
+
+# RF CURRENT BUDGET
+# The LNTA's terminal currents at 2.442 GHz (signoff/budget.toml) beside the chain's i_d at one
+# corner. CHAIN names the --out folder of an earlier chain run at that corner, or the chain runs
+# here. signoff sim exits 1 while a row misses, so its status is printed and the report reads the
+# run folders, which a failed run leaves without their figures.
+CORNER ?= tt
+BUDGET_OUT ?= build/budget
+CHAIN_RUN = $(or $(CHAIN),$(BUDGET_OUT)/chain_$(CORNER))
+
+budget: netlists layout extract
+	@mkdir -p $(BUDGET_OUT)
+	signoff sim signoff/budget.toml budget --corner $(CORNER) --samples 0 --out $(BUDGET_OUT)/$(CORNER) \
+	  > $(BUDGET_OUT)/$(CORNER).log 2>&1; echo "budget: signoff sim exit $$?"
+ifeq ($(CHAIN),)
+	signoff sim signoff/hayrick_front.toml chain --corner $(CORNER) --samples 0 --out $(CHAIN_RUN) \
+	  > $(CHAIN_RUN).log 2>&1; echo "chain: signoff sim exit $$?"
+endif
+	python3 -m hayrick.budget report $(BUDGET_OUT)/$(CORNER)/spec/budget/$(CORNER) $(CHAIN_RUN)/spec/chain/$(CORNER)
 
 chain: netlists layout extract
 	signoff sim signoff/hayrick_front.toml chain --corner tt
