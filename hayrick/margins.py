@@ -8,6 +8,9 @@ REQUIRED_V = 0.1
 # Switches work in triode or cut off, so they have no saturation margin to keep. They are known by
 # their gates (the LO-driven mixer gates and the trim pins), which survive extraction.
 SWITCH_GATE = re.compile(r"(^|\.)(trim[0-2]|xmixer\.g(0|90|180|270))$")
+# The lo_bias generator's enable (bias M10) also works in triode by design: saturated, its own gate
+# drive would set the branch current in place of R1, and lo_bias would stop tracking vdd/4.
+ENABLE = re.compile(r"(^|\.)xbias\.xm10$")
 DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+\.nsg13_lv_[np]mos)\s+(\S+)\s+(\S+)\s")
 MARGIN = re.compile(r"^@(n\.\S+)\[vsat\]\s*=\s*(\S+)\s*$")
 PER_PRINT = 20
@@ -19,7 +22,8 @@ def read_devices(path):
     if not path.is_file():
         raise spice.DataError(f"{path} is missing")
     found = [match for match in map(DEVICE.match, path.read_text().splitlines()) if match]
-    names = [match.group(1) for match in found if not SWITCH_GATE.search(match.group(3))]
+    names = [match.group(1) for match in found
+             if not SWITCH_GATE.search(match.group(3)) and not ENABLE.search(label(match.group(1)))]
     if not names:
         raise spice.DataError(f"{path} lists no MOS device")
     return names

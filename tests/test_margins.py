@@ -7,12 +7,15 @@ LISTING = """   289 : n.xdut.xbias.xm1.nsg13_lv_nmos iref iref vss vss xdut.xbia
    291 : n.xdut.xmixer.xm2.nsg13_lv_nmos xdut.xmixer.rfnode xdut.xmixer.g90 xdut.if_qp vss xdut.xmixer.xm2:sg13g2_lv_nmos_psp w= 2e-05
    292 : n.xdut.xbaseband.xload.xms1ip.nsg13_lv_nmos xdut.xbaseband.xload.b1ip trim1 vss vss x w= 4e-06
    293 : r.xdut.xlnta.xrn.r1 sn vss 1000
+   294 : n.xdut.xbias.xm10.nsg13_lv_nmos vdrop vgate vsense vss xdut.xbias.xm10:sg13g2_lv_nmos_psp w= 2e-05
+   295 : n.xdut.xbias.xm9.nsg13_lv_nmos vgate vgate chan vss xdut.xbias.xm9:sg13g2_lv_nmos_psp w= 3.2e-04
 """
 
 
 def test_switches_and_other_devices_are_left_out(tmp_path):
     (tmp_path / "listing.txt").write_text(LISTING)
-    assert margins.read_devices(tmp_path / "listing.txt") == ["n.xdut.xbias.xm1.nsg13_lv_nmos", "n.xdut.xlnta.xmp1.nsg13_lv_pmos"]
+    assert margins.read_devices(tmp_path / "listing.txt") == [
+        "n.xdut.xbias.xm1.nsg13_lv_nmos", "n.xdut.xlnta.xmp1.nsg13_lv_pmos", "n.xdut.xbias.xm9.nsg13_lv_nmos"]
 
 
 def test_worst_in_both_orders(tmp_path):
