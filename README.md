@@ -73,16 +73,17 @@ attempts (doc/noise.md). The margin row misses in the LNTA stack, which cannot g
 0.1 V each in 1.08 V, and in the lo_bias generator (doc/failures.md). Every baseband device keeps
 0.106 V or more.
 
-The model bench (`hayrick.model`) runs, at each corner, the C_rf probe, the trim search, a fit
-of a first-order complex pole to each code's transimpedance from the search's runs, the noise
-bench's deck, the LNTA at RF (gain around the LO and compression at 100 MHz from it), and a
-two-tone run of the baseband at 100 and 198 MHz. It writes the model's parameters, runs the model
-in both simulators (which must print the same figures) and then the chain's own transient and Z_T
-at the picked code. Where the search finds no centre, as under the polarity fault, there is no
-wanted channel, so the bench makes neither the two-tone run nor the chain and leaves the gain
-error and the IIP3 unmeasured. The model's gain lies within 0.25 dB of the transistors' at every
-corner. The model's records (the image-rejection sweep of every code and the two-tone records at
-every corner) are in `records/`, and the datasheet is doc/datasheet.md.
+The model bench (`hayrick.model`) runs, at each corner, the C_rf probe, the trim search, a fit of a
+first-order complex pole to each code's transimpedance from the search's runs, the noise bench's
+circuit at one RF point (the wanted channel) and one IF point (2 MHz), the LNTA at RF (gain around
+the LO and compression at 100 MHz from it), and a two-tone run of the baseband at 100 and 198 MHz.
+It writes the model's parameters, runs the model in both simulators (which must print the same
+figures) and then the chain's own transient at the picked code. Z_T at 2 MHz comes, as in the chain
+bench, from the search's sweep of that code. Where the search finds no centre, as under the
+polarity fault, there is no wanted channel, so the bench makes neither the two-tone run nor the
+chain and leaves the gain error and the IIP3 unmeasured. The model's gain lies within 0.25 dB of
+the transistors' at every corner. The model's records (the image-rejection sweep of every code and
+the two-tone records at every corner) are in `records/`, and the datasheet is doc/datasheet.md.
 
 The drawn baseband is 333 x 370 um (doc/baseband_layout.png). `signoff run
 signoff/baseband.toml` (kind analog) holds its DRC, its LVS and the common-mode loop gain on
@@ -112,6 +113,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `make plots` | Runs s11, noise and trim at every corner and writes the datasheet's curves to `doc/` (outside CI) |
 | `make layout-plot` | Writes doc/baseband_layout.png from the drawn baseband |
 | `make crossings` | Runs every bench at the crossing corners of crossings/crossings.toml (outside CI) |
+| `make budget` | Prints where the LNTA's RF current goes at 2.442 GHz and the chain's i_d, at CORNER (default tt), from signoff/budget.toml and a chain run or the one that CHAIN names (outside CI) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
 `signoff/pending`. With eight runs sharing the 8 cores, a chain run takes 7 to 9 minutes at one
@@ -122,6 +124,23 @@ the three faults), and `signoff run signoff/baseband.toml` under one minute. In 
 commit 2c3690c with an empty HOME, `.ci/run` took 23 minutes of wall time and 123 CPU minutes on
 8 cores, ended with exit 0 (SIGNOFF PASS for signoff/baseband.toml, SIGNOFF OPEN for
 signoff/hayrick_front.toml) and repeated every figure of the tables above.
+
+The chain transient stays at `tran 5p 110n` with the configuration's reltol=1e-4. We ran the chain
+deck that `signoff sim signoff/hayrick_front.toml chain --corner tt` writes (commit c97e649, code
+4) with `ngspice -b`, changing its tran line and, for reltol=1e-3, putting `option reltol=1e-3`
+ahead of it. The runs shared the 8 cores with other work (load average 8 to 12).
+
+| tstep | reltol | Wall time (s) | conversion_ms | iq_phase_deg |
+|---|---|---|---|---|
+| 5 ps | 1e-4 | 454 | 0.87769 | 87.55 |
+| 10 ps | 1e-4 | 416 | 0.87359 | 89.07 |
+| 5 ps | 1e-3 | 287 | 0.81903 | 84.37 |
+| 10 ps | 1e-3 | 235 | 0.89450 | 89.67 |
+| 2.5 ps | 1e-4 | 464 | 0.87602 | 88.35 |
+
+Every faster setting moves the I/Q phase by more than 0.5 degree, and reltol=1e-3 moves the
+conversion by 6.7 %, so none was taken. The 2.5 ps run took about as long as the 5 ps run and gave
+a phase 0.8 degree higher and a conversion 0.2 % lower.
 
 ## Ports
 

@@ -131,10 +131,10 @@ TIA rather than the mixer's switched-capacitor ring), a third-order term at each
 the TIA with the complex load as a first-order complex pole per trim code. Noise is carried as
 input-referred densities. The model bench (`hayrick.model`) takes every parameter from block runs
 at the corner: the C_rf probe, the trim search and a pole fit of each code on the extracted
-baseband (read from the search's own runs), the noise bench's deck, the LNTA into one held-on
-switch (gain around the LO and compression 100 MHz from it), and a two-tone run of the baseband
-at 100 and 198 MHz. It then runs the model in both simulators and the chain's own transient and
-Z_T at the picked code.
+baseband (read from the search's own runs), the noise bench's circuit at the wanted channel and
+at 2 MHz, the LNTA into one held-on switch (gain around the LO and compression 100 MHz from it),
+and a two-tone run of the baseband at 100 and 198 MHz. It then runs the model in both simulators
+and the chain's own transient at the picked code, with Z_T at 2 MHz from the search's sweep.
 
 | Model figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|

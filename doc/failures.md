@@ -154,8 +154,7 @@ where they miss a row of the specification.
 - **C_rf probe lost under .save.** With the probe's control block shared by include, a deck that
   keeps only some vectors (.save) lost the probe's nodes and its ring length came out empty. The
   chain transient no longer carries the probe at all: hayrick.chain reads Z_T on the trim
-  bench's baseband in a run of its own, which also took two basebands and a probe out of the
-  160 ns transient.
+  bench's baseband, which also took two basebands and a probe out of the 160 ns transient.
 - **Start-up operating point at ss_cold (open).** With the extracted baseband the start-up
   bench's operating point at ss_cold converges only through ngspice's transient fallback, which
   signoff notes, and at the other corners through gmin stepping. The transient from zero then
