@@ -56,7 +56,7 @@ vlift lifted lo_bias {high}
 xgate_resistor lifted gate vss rppd w=0.5u l=12.7u b=0 m=1
 xgate_capacitor gate drive cap_cmim w=25.8u l=25.8u m=1
 rdrive drive vss 50
-xswitch rfnode gate if vss sg13_lv_nmos w=17u l=0.13u ng=8 m=1
+xswitch rfnode gate if vss sg13_lv_nmos w=9.5u l=0.13u ng=5 m=1
 .ends held_switch
 
 * RF NODE PROBE

@@ -61,10 +61,10 @@ icp 0 in_ip pwl(0 0 1u 0 2u 0.2u)
 icn 0 in_in pwl(0 0 1u 0 2u 0.2u)
 
 .tran 0.2n 6u
-.meas tran lnta_start find v(xlnta.pgate) at=99n
-.meas tran lnta_max max v(xlnta.pgate) from=100n to=5u
-.meas tran lnta_min min v(xlnta.pgate) from=100n to=5u
-.meas tran lnta_end avg v(xlnta.pgate) from=5.5u to=6u
+.meas tran lnta_start find v(xlnta.pfeed) at=99n
+.meas tran lnta_max max v(xlnta.pfeed) from=100n to=5u
+.meas tran lnta_min min v(xlnta.pfeed) from=100n to=5u
+.meas tran lnta_end avg v(xlnta.pfeed) from=5.5u to=6u
 .meas tran lnta_overshoot_pct param='(lnta_end > lnta_start ? (lnta_max - lnta_end) : (lnta_end - lnta_min)) / abs(lnta_end - lnta_start) * 100'
 .meas tran boost_start find v(xdut.xtia_i.boost_p) at=99n
 .meas tran boost_max max v(xdut.xtia_i.boost_p) from=100n to=200n

@@ -31,7 +31,7 @@ iimbalance 0 out_ip 10n
 xloads out_ip out_in out_qp out_qn vss if_loads
 
 .save v(vdd) i(vvdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-.save v(xbaseband.xtia_i.cmfb) v(xbaseband.xtia_q.cmfb) v(xlnta.pgate) v(lo_bias) v(lnta_out)
+.save v(xbaseband.xtia_i.cmfb) v(xbaseband.xtia_q.cmfb) v(xlnta.pfeed) v(lo_bias) v(lnta_out)
 
 .control
 op
@@ -43,7 +43,7 @@ let level_di = v(out_ip) - v(out_in)
 let level_dq = v(out_qp) - v(out_qn)
 let level_mi = v(xbaseband.xtia_i.cmfb)
 let level_mq = v(xbaseband.xtia_q.cmfb)
-let level_pg = v(xlnta.pgate)
+let level_pg = v(xlnta.pfeed)
 let level_lb = v(lo_bias)
 let level_lo = v(lnta_out)
 let level_idd = i(vvdd)
@@ -59,7 +59,7 @@ let late = max(late, time * (abs(v(out_ip) - v(out_in) - op1.level_di) gt 0.02))
 let late = max(late, time * (abs(v(out_qp) - v(out_qn) - op1.level_dq) gt 0.02))
 let late = max(late, time * (abs(v(xbaseband.xtia_i.cmfb) - op1.level_mi) gt 0.02))
 let late = max(late, time * (abs(v(xbaseband.xtia_q.cmfb) - op1.level_mq) gt 0.02))
-let late = max(late, time * (abs(v(xlnta.pgate) - op1.level_pg) gt 0.02))
+let late = max(late, time * (abs(v(xlnta.pfeed) - op1.level_pg) gt 0.02))
 let late = max(late, time * (abs(v(lo_bias) - op1.level_lb) gt 0.02))
 let late = max(late, time * (abs(v(lnta_out) - op1.level_lo) gt 0.02))
 let late = max(late, time * (abs(i(vvdd) - op1.level_idd) gt 0.05 * abs(op1.level_idd)))

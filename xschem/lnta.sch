@@ -7,14 +7,13 @@ E {}
 T {pad ESD} 25 -32 0 0 0.15 0.15 {}
 T {pad ESD} 125 92 0 0 0.15 0.15 {}
 T {estimated pad capacitance} 275 92 0 0 0.15 0.15 {}
-T {match shunt} 435 92 0 0 0.15 0.15 {}
 T {5 pF RF coupling} 575 162 0 0 0.15 0.15 {}
 T {5 pF RF coupling} 575 -180 0 0 0.15 0.15 {}
-T {0.15 V bias drop} 815 344 0 0 0.15 0.15 {}
-T {0.15 V bias drop} 815 -296 0 0 0.15 0.15 {}
-T {gm for input match} 808 218 0 0 0.15 0.15 {}
-T {cascode, short and narrow for C_rf} 808 108 0 0 0.15 0.15 {}
-T {cascode, narrow for C_rf} 808 -72 0 0 0.15 0.15 {}
+T {NMOS feed, sets the stack current, edge of triode at ss_hot} 815 344 0 0 0.15 0.15 {}
+T {PMOS feed, level loop actuator, wide for low vdss} 815 -296 0 0 0.15 0.15 {}
+T {gm for input match with no bias shunt} 808 218 0 0 0.15 0.15 {}
+T {cascode, short, width traded against C_rf} 808 108 0 0 0.15 0.15 {}
+T {cascode, width traded against C_rf} 808 -72 0 0 0.15 0.15 {}
 T {gm for input match, drain C sets MP2 noise} 808 -182 0 0 0.15 0.15 {}
 T {estimated wire load} 1015 -212 0 0 0.15 0.15 {}
 T {estimated wire load} 975 302 0 0 0.15 0.15 {}
@@ -28,15 +27,15 @@ T {long NMOS reference, wide so MB7 runs at low vdss} 172 1338 0 1 0.15 0.15 {}
 T {long NMOS mirror} 388 1338 0 0 0.15 0.15 {}
 T {wide for low saturation voltage} 448 738 0 0 0.15 0.15 {}
 T {replica current, wide for headroom under ncas} 628 738 0 0 0.15 0.15 {}
-T {cascode gate step, MN1 and MB5 margins equal at ss_hot} 635 884 0 0 0.15 0.15 {}
-T {1/30 of MN1} 628 1038 0 0 0.15 0.15 {}
-T {30 times RN} 635 1144 0 0 0.15 0.15 {}
+T {cascode gate step, MN1 and MN2 margins near equal at ss_hot} 635 884 0 0 0.15 0.15 {}
+T {1/35 of MN1} 628 1038 0 0 0.15 0.15 {}
+T {sn level: feed drop plus its vds} 635 1144 0 0 0.15 0.15 {}
 T {RF ground} 795 990 0 0 0.15 0.15 {}
 T {RF ground} 955 870 0 0 0.15 0.15 {}
-T {60 times RP} 1175 704 0 0 0.15 0.15 {}
-T {1/60 of MP1} 1168 798 0 0 0.15 0.15 {}
+T {sp level: feed drop plus its vds} 1175 704 0 0 0.15 0.15 {}
+T {1/80 of MP1} 1168 798 0 0 0.15 0.15 {}
 T {cascode gate step, MP1 and MB7 margins equal at ss_hot} 1175 924 0 0 0.15 0.15 {}
-T {replica and off pull current, wide for low vdss} 1168 1338 0 0 0.15 0.15 {}
+T {replica and cascode step current, wide for low vdss} 1168 1338 0 0 0.15 0.15 {}
 T {RF ground} 1455 690 0 0 0.15 0.15 {}
 T {vdd/2 reference} 1635 704 0 0 0.15 0.15 {}
 T {vdd/2 reference} 1635 824 0 0 0.15 0.15 {}
@@ -61,6 +60,20 @@ T {weak off pull} 3365 824 0 0 0.15 0.15 {}
 T {dominant loop pole} 3615 712 0 0 0.15 0.15 {}
 T {loop zero} 3615 824 0 0 0.15 0.15 {}
 T {RF ground} 3865 712 0 0 0.15 0.15 {}
+T {0.055 V drop, g R_s about 0.9, more drop would cost MN1 its vds} 915 404 0 0 0.15 0.15 {}
+T {0.055 V drop, g R_s about 0.7, more drop would cost MP1 its vds} 935 -362 0 0 0.15 0.15 {}
+T {estimated bottom plate of CN} 1055 302 0 0 0.15 0.15 {}
+T {estimated bottom plate of CP} 1095 -212 0 0 0.15 0.15 {}
+T {NMOS feed replica current} 4008 738 0 0 0.15 0.15 {}
+T {1/30 of the NMOS feed} 4008 1038 0 0 0.15 0.15 {}
+T {30 times the feed resistor} 4015 1104 0 0 0.15 0.15 {}
+T {gate filter} 4175 854 0 0 0.15 0.15 {}
+T {RF ground} 4175 954 0 0 0.15 0.15 {}
+T {PMOS feed replica current} 4408 1338 0 0 0.15 0.15 {}
+T {1/30 of the PMOS feed} 4408 798 0 0 0.15 0.15 {}
+T {30 times the feed resistor} 4415 664 0 0 0.15 0.15 {}
+T {CG gate filter} 4615 784 0 0 0.15 0.15 {}
+T {RF ground} 4775 664 0 0 0.15 0.15 {}
 N 0 -30 0 0 {}
 N 0 -90 0 -400 {}
 N -30 -60 -60 -60 {}
@@ -69,8 +82,6 @@ N 70 60 40 60 {}
 N 100 90 100 400 {}
 N 260 30 260 0 {}
 N 260 90 260 400 {}
-N 420 30 420 0 {}
-N 420 90 420 400 {}
 N -200 0 0 0 {}
 N 0 0 100 0 {}
 N 100 0 260 0 {}
@@ -82,8 +93,6 @@ N 560 160 560 240 {}
 N 560 240 800 240 {}
 N 560 -160 560 -270 {}
 N 560 -270 800 -270 {}
-N 800 -370 800 -400 {}
-N 800 330 800 400 {}
 N 800 -310 800 -270 {}
 N 800 -270 800 -250 {}
 N 800 210 800 240 {}
@@ -296,18 +305,66 @@ N 2010 1400 2180 1400 {}
 N 2180 1400 2420 1400 {}
 N 2420 1400 2780 1400 {}
 N 2780 1400 3020 1400 {}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RN w=4e-6 l=7.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 800 -340 0 0 {name=RP w=4e-6 l=7.43e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 800 330 800 340 {}
+N 960 240 1040 240 {}
+N 1040 300 1040 330 {}
+N 1000 -270 1080 -270 {}
+N 1080 -210 1080 -190 {}
+N 800 300 860 300 {}
+N 760 300 740 300 {}
+N 800 -340 860 -340 {}
+N 760 -340 740 -340 {}
+N 800 -400 920 -400 {}
+N 920 -340 920 -320 {}
+N 3850 600 4000 600 {}
+N 4000 600 4400 600 {}
+N 4400 600 4760 600 {}
+N 3020 1400 4000 1400 {}
+N 4000 1400 4160 1400 {}
+N 4160 1400 4400 1400 {}
+N 4000 600 4000 670 {}
+N 4000 700 4000 670 {}
+N 4000 730 4000 820 {}
+N 4000 820 4000 880 {}
+N 4000 880 4000 940 {}
+N 4000 940 4000 970 {}
+N 3960 1000 3940 1000 {}
+N 3940 1000 3940 940 {}
+N 3940 940 4000 940 {}
+N 4000 1000 4080 1000 {}
+N 4000 1030 4000 1070 {}
+N 4000 1130 4000 1400 {}
+N 4000 820 4160 820 {}
+N 4160 880 4160 900 {}
+N 4160 900 4160 920 {}
+N 4160 900 4220 900 {}
+N 4160 980 4160 1400 {}
+N 4400 600 4400 630 {}
+N 4400 690 4400 730 {}
+N 4400 790 4400 820 {}
+N 4400 820 4400 1000 {}
+N 4400 1000 4400 1270 {}
+N 4360 760 4340 760 {}
+N 4340 760 4340 820 {}
+N 4340 820 4400 820 {}
+N 4400 760 4460 760 {}
+N 4400 1000 4460 1000 {}
+N 4400 1300 4400 1330 {}
+N 4400 1330 4400 1400 {}
+N 4600 720 4600 750 {}
+N 4600 810 4600 900 {}
+N 4600 900 4760 900 {}
+N 4760 900 4760 690 {}
+N 4760 600 4760 630 {}
 C {sg13g2_pr/cap_cmim.sym} 560 130 0 0 {name=CN model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 560 -130 2 1 {name=CP model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 180 0 0 {name=MN1 l=0.13u w=90u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 70 0 0 {name=MN2 l=0.13u w=10u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -110 0 0 {name=MP2 l=0.13u w=20u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -220 0 0 {name=MP1 l=0.13u w=110u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 180 0 0 {name=MN1 l=0.13u w=126u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 70 0 0 {name=MN2 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -110 0 0 {name=MP2 l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -220 0 0 {name=MP1 l=0.13u w=154u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/diodevdd_2kv.sym} 0 -60 0 0 {name=D1 model=diodevdd_2kv m=1 spiceprefix=X}
 C {sg13g2_pr/diodevss_2kv.sym} 100 60 0 0 {name=D2 model=diodevss_2kv m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 260 60 0 0 {name=CPAD model=cparasitic C=65f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 420 60 0 0 {name=CIN model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1080 60 0 0 {name=CWO model=cparasitic C=8f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 960 270 0 0 {name=CWN model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1000 -240 0 0 {name=CWP model=cparasitic C=10f spiceprefix=X}
@@ -327,14 +384,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 1 {name=MB2 l=2u w=6u ng=2 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1300 0 0 {name=MB3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 1 {name=MB4 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 700 0 0 {name=MB5 l=1u w=68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 620 840 0 0 {name=RS w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNR l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 620 1100 0 0 {name=RREP w=1e-6 l=57.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 840 0 0 {name=RS w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNR l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 620 1100 0 0 {name=RREP w=1e-6 l=86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 780 960 0 0 {name=CNG model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 940 840 0 0 {name=CNC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1160 660 0 0 {name=RPC w=0.5e-6 l=58.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 760 0 0 {name=MPC l=0.13u w=1.833u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1160 880 0 0 {name=RS2 w=0.5e-6 l=91e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 660 0 0 {name=RPC w=0.5e-6 l=84e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 760 0 0 {name=MPC l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1160 880 0 0 {name=RS2 w=0.5e-6 l=69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1300 0 0 {name=MB7 l=2u w=3.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1440 660 0 0 {name=CPC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2580 700 0 0 {name=MB6 l=1u w=25.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -395,11 +452,11 @@ C {lab_pin.sym} 2500 920 0 1 {name=l39 lab=ota_tail}
 C {lab_pin.sym} 2700 920 0 0 {name=l40 lab=ota_tail}
 C {lab_pin.sym} 2420 1100 0 1 {name=l41 lab=ota_da}
 C {lab_pin.sym} 2780 1100 0 0 {name=l42 lab=ota_db}
-C {lab_pin.sym} 2180 1230 1 0 {name=l43 lab=pgate}
+C {lab_pin.sym} 2180 1230 1 0 {name=l43 lab=pfeed}
 C {lab_pin.sym} 3020 1000 0 0 {name=l44 lab=ota_pd}
-C {lab_pin.sym} 3350 720 0 1 {name=l45 lab=pc_g}
+C {lab_pin.sym} 3350 720 0 1 {name=l45 lab=pfeed_ref}
 C {lab_pin.sym} 3600 720 0 0 {name=l46 lab=pg_c}
-C {lab_pin.sym} 3480 1000 3 0 {name=l47 lab=pgate}
+C {lab_pin.sym} 3480 1000 3 0 {name=l47 lab=pfeed}
 C {lab_pin.sym} -200 400 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} -200 600 0 0 {name=l49 lab=vdd}
 C {iopin.sym} -200 0 0 1 {name=p1 lab=rf_in}
@@ -407,3 +464,39 @@ C {iopin.sym} 1700 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 760 0 1 {name=p3 lab=ibias}
 C {iopin.sym} -200 -400 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -200 1400 0 1 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 300 0 0 {name=MNF l=0.3u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 800 370 0 0 {name=RNS w=15e-6 l=7.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -340 0 0 {name=MPF l=0.3u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 920 -370 0 0 {name=RPS w=15e-6 l=7.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 740 300 0 0 {name=l101 lab=nfeed}
+C {lab_pin.sym} 860 300 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 740 -340 0 0 {name=l103 lab=pfeed}
+C {lab_pin.sym} 860 -340 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1040 270 0 0 {name=CPLN model=cparasitic C=24f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1080 -240 0 0 {name=CPLP model=cparasitic C=24f spiceprefix=X}
+C {lab_pin.sym} 1040 330 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 1080 -190 3 0 {name=l106 lab=vss}
+C {lab_pin.sym} 800 -370 3 0 {name=l107 lab=pfs}
+C {lab_pin.sym} 920 -320 1 0 {name=l108 lab=pfs}
+C {lab_pin.sym} 800 340 0 1 {name=l109 lab=nfs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3980 700 0 0 {name=MB8 l=1u w=78.7u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1000 0 0 {name=MNFR l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4000 1100 0 0 {name=RNFR w=0.5e-6 l=7.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4160 850 0 0 {name=RNF w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 4160 950 0 0 {name=CNF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3960 700 0 0 {name=l110 lab=pb}
+C {lab_pin.sym} 4080 1000 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 4220 900 0 1 {name=l112 lab=nfeed}
+C {lab_pin.sym} 4000 880 0 1 {name=l113 lab=nfeed_ref}
+C {lab_pin.sym} 4000 1070 0 1 {name=l114 lab=nfeed_rs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 1300 0 0 {name=MB9 l=2u w=7.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4380 760 0 0 {name=MPFR l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 4400 660 0 0 {name=RPFR w=0.5e-6 l=7.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4360 1300 0 0 {name=l115 lab=nb}
+C {lab_pin.sym} 4400 730 0 1 {name=l116 lab=pfeed_rs}
+C {lab_pin.sym} 4460 760 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 4460 1000 0 1 {name=l118 lab=pfeed_ref}
+C {sg13g2_pr/rppd.sym} 4600 780 0 0 {name=RLP w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 4760 660 0 0 {name=CPGT model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4600 720 0 0 {name=l119 lab=pc_g}
+C {lab_pin.sym} 4600 900 0 0 {name=l120 lab=pgate}

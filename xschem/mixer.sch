@@ -7,19 +7,19 @@ E {}
 T {about 1.2 pF, blocks the lnta level, small bottom plate} 115 -170 0 0 0.15 0.15 {}
 T {estimated bottom-plate and wire load, 1.2 pF plate} -85 -100 0 0 0.15 0.15 {}
 T {estimated wire load, switches placed against C1} 275 -190 0 0 0.15 0.15 {}
-T {Ron 150 ohm at ss_hot, against C_rf} 828 -62 0 0 0.15 0.15 {}
+T {Ron about 145 ohm at ss_cold, narrow for C_rf} 828 -62 0 0 0.15 0.15 {}
 T {about 1 pF, keeps most of the LO swing} 635 -8 0 0 0.15 0.15 {}
 T {about 6.6k, RC under 10 ns} 555 -116 0 0 0.15 0.15 {}
 T {estimated wire load} 475 -8 0 0 0.15 0.15 {}
-T {Ron 150 ohm at ss_hot, against C_rf} 2372 -62 0 1 0.15 0.15 {}
+T {Ron about 145 ohm at ss_cold, narrow for C_rf} 2372 -62 0 1 0.15 0.15 {}
 T {about 1 pF, keeps most of the LO swing} 2675 -8 0 0 0.15 0.15 {}
 T {about 6.6k, RC under 10 ns} 2765 -116 0 0 0.15 0.15 {}
 T {estimated wire load} 2535 -8 0 0 0.15 0.15 {}
-T {Ron 150 ohm at ss_hot, against C_rf} 1172 -62 0 1 0.15 0.15 {}
+T {Ron about 145 ohm at ss_cold, narrow for C_rf} 1172 -62 0 1 0.15 0.15 {}
 T {about 1 pF, keeps most of the LO swing} 1475 -8 0 0 0.15 0.15 {}
 T {about 6.6k, RC under 10 ns} 1565 -116 0 0 0.15 0.15 {}
 T {estimated wire load} 1335 -8 0 0 0.15 0.15 {}
-T {Ron 150 ohm at ss_hot, against C_rf} 2028 -62 0 0 0.15 0.15 {}
+T {Ron about 145 ohm at ss_cold, narrow for C_rf} 2028 -62 0 0 0.15 0.15 {}
 T {about 1 pF, keeps most of the LO swing} 1835 -8 0 0 0.15 0.15 {}
 T {about 6.6k, RC under 10 ns} 1755 -116 0 0 0.15 0.15 {}
 T {estimated wire load} 1675 -8 0 0 0.15 0.15 {}
@@ -75,19 +75,19 @@ N 2020 -300 2380 -300 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -200 0 0 {name=C1 model=cap_cmim w=28.3e-6 l=28.3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -100 -140 0 0 {name=C2 model=cparasitic C=8.5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 260 -240 0 0 {name=C3 model=cparasitic C=8f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M1 l=0.13u w=17u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=M1 l=0.13u w=9.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 620 -40 0 0 {name=C4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 540 -160 0 0 {name=R1 w=0.5e-6 l=12.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 460 -40 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 1 {name=M2 l=0.13u w=17u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 1 {name=M2 l=0.13u w=9.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2660 -40 0 0 {name=C5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2750 -160 0 0 {name=R2 w=0.5e-6 l=12.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 2520 -40 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 1 {name=M3 l=0.13u w=17u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 1 {name=M3 l=0.13u w=9.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1460 -40 0 0 {name=C6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1550 -160 0 0 {name=R3 w=0.5e-6 l=12.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1320 -40 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M4 l=0.13u w=17u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M4 l=0.13u w=9.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1820 -40 0 0 {name=C7 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1740 -160 0 0 {name=R4 w=0.5e-6 l=12.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1660 -40 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
