@@ -31,7 +31,12 @@ vtia_level tia_level 0 {tia_level}
 
 * IF: BASEBAND FED THROUGH THE MIXER'S IF SOURCE ADMITTANCE
 vvdd_if vdd_if 0 {vdd}
-xif if_ip if_in if_qp if_qn if_oip if_oin if_oqp if_oqn trim0 trim1 trim2 if_bias vdd_if vss baseband
+* The zero-volt sources are ammeters at the TIA inputs, for the input impedance.
+xif bb_ip bb_in bb_qp bb_qn if_oip if_oin if_oqp if_oqn trim0 trim1 trim2 if_bias vdd_if vss baseband
+vinput_ip if_ip bb_ip 0
+vinput_in if_in bb_in 0
+vinput_qp if_qp bb_qp 0
+vinput_qn if_qn bb_qn 0
 iif_bias if_bias 0 30u
 iif_ip 0 if_ip dc 0 ac 1 0
 iif_in if_in 0 dc 0 ac 1 0
@@ -83,6 +88,12 @@ foreach centre 2.44e9 7.32e9 12.2e9 17.08e9
   wrdata rf_noise.txt density
 end
 unset appendwrite
+
+* TIA INPUT IMPEDANCE
+* One side's impedance under the wanted drive, the differential voltage over the differential current
+ac lin 1 2meg 2meg
+let zin_ohm = mag((v(bb_ip) - v(bb_in)) / (i(vinput_ip) - i(vinput_in)))
+echo "zin_ohm = $&zin_ohm"
 
 * IF, wanted then image sequence
 ac lin 21 1.5meg 2.5meg

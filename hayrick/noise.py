@@ -165,7 +165,10 @@ def main(arguments):
     try:
         _, result, setting = trim.trimmed(trim_template, folder)
         code = result.code
-        spice.run(spice.write_deck(noise_template, folder, prelude=setting), folder)
+        log = spice.run(spice.write_deck(noise_template, folder, prelude=setting), folder)
+        impedance = dict(spice.figures(log)).get("zin_ohm")
+        if impedance is None:
+            raise spice.DataError(f"{noise_template} printed no zin_ohm")
         rf, baseband = read_rf(folder), read_baseband(folder)
         factor, shares = noise_factor(rf, baseband, kelvin)
         gain = implied_gain_db(rf, baseband)
@@ -175,6 +178,7 @@ def main(arguments):
     for name, share in shares.items():
         print(f"share of F from {name}: {share:.4f}")
     print(f"implied_gain_db = {gain:.3f}")
+    print(f"zin_ohm = {float(impedance):.1f}")
     print("estimate from .noise with the mixer equivalent, switches held on, source at 290 K")
     print(f"nf_db = {10 * math.log10(factor):.3f}")
 

@@ -36,3 +36,17 @@ def test_two_tone_read_of_an_ideal_cubic(tmp_path):
     imaginary = float(re.findall(r"(?m)^product_im = (\S+)$", output)[0])
     assert real == pytest.approx(-3.0e-8, rel=0.06)
     assert abs(imaginary) < 0.01 * abs(real)
+
+
+def test_input_impedance_read_of_a_known_load(tmp_path):
+    # The noise bench's own zin_ohm lines on 300 ohm per input behind a ring: the ring's current
+    # must not count, so the answer is 300 ohm.
+    bench = (Path(__file__).parent.parent / "benches" / "noise.sp").read_text()
+    lines = re.findall(r"(?m)^(ac lin 1 2meg 2meg|let zin_ohm = .*|echo \"zin_ohm = .*)$", bench)
+    assert len(lines) == 3, lines
+    deck = (CASES / "zin_known.sp").read_text().replace(".end", ".control\n" + "\n".join(lines) + "\n.endc\n.end")
+    (tmp_path / "zin.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "zin.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    found = re.findall(r"(?m)^zin_ohm = (\S+)$", done.stdout)
+    assert done.returncode == 0 and len(found) == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    assert float(found[0]) == pytest.approx(300, rel=1e-3)
