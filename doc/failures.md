@@ -15,30 +15,54 @@ where they miss a row of the specification.
 - **Level loop phase margin.** The decoupled mid-supply reference added a pole-zero pair near
   crossover (49 degrees, 23 % overshoot). A 20 kohm lead resistor in series with the 20 pF gate
   capacitor, with 2 pF directly on the gate as RF ground, gives 94 degrees or more.
-- **Noise figure at ss_hot (open, three attempts).** With the methods fixed the first cut read
+- **Noise figure at ss_hot (closed by the feeds).** With the methods fixed the first cut read
   10.48 dB at ss_hot. Cutting C_rf (attempt 1), MP1's drain capacitance at the cascode source
   (attempt 2) and the baseband's noise currents brought it to 9.60 dB, and active gm-boosting of
-  the CG gates (attempt 3) lost to its own inverter noise. The complementary CG stage still gives
-  4.25 of F at ss_hot, and the row stays unmet there with the analysis in doc/noise.md.
-- **Saturation margin of the stack (open).** The stack is RP, MP1, MP2, MN2, MN1 and RN in series.
-  At ss_hot the two bias drops take 0.29 V and the four saturation voltages 0.77 V, so 0.1 V on
-  each device needs 1.46 V against 1.08 V. Even at the weak-inversion floor of vdss (about
-  0.14 V at 85 C) the four devices need 0.96 V, which leaves 0.12 V for RN and RP together. The
-  cascode-bias devices share the same headroom (MN1 with MB5 under ncas, MP1 with MB7 over pcas,
-  and pcas sits at 0.08 to 0.12 V at the slow corners). Smaller drops would let RN and RP take more
-  of the input current and add their noise, so the stack is sized to share the shortfall, and the
-  worst device keeps -0.055 V at ss_hot (signoff/pending has each figure).
+  the CG gates (attempt 3) lost to its own inverter noise. The cause was the RF current lost before
+  the mixer: RN and RP took 30 % of the current entering the CG sources, which also raised the CG
+  devices' own noise to about 2.4 gamma. Source-degenerated current feeds in place of RN and RP,
+  with the stack current raised for the match, brought ss_hot to 8.38 dB (doc/noise.md).
+- **Feeds deep in triode on the first sizing.** The first feeds (150 um NMOS, 300 um PMOS at
+  0.5 um, 0.06 V drops) were left 0.04 to 0.07 V of drain-source voltage, because the CG gate
+  replicas still set sn and sp for RN and RP. The PMOS feed then could not deliver the NMOS feed's
+  current, the level loop ran out of range and out sat at 0.46 V at ss_hot, and each feed's
+  output conductance (up to 7 mS) shunted more of the input than RN and RP had (11.3 dB at
+  ss_hot). The replicas were re-ratioed to the CG devices' current density and their resistors
+  lengthened, so that sn and sp sit about 0.17 V inside the rails.
+- **Narrow cascodes against C_rf.** With the stack current 40 % higher, 20 um and 40 um cascodes
+  cut their saturation voltage but put C_rf at 122 fF. The cascodes are 14 um and 28 um, and the
+  mixer switches went from 17 um to 9.5 um, which also lowered the noise estimate (the ring
+  follows C_rf). The PMOS cascode's output admittance depends on its drain-source voltage: a
+  lower pcas that gave MP1 0.03 V more raised C_rf by 3 fF at tt and 3.5 fF at ff, 85 C, 1.08 V
+  (99.0 fF) for 0.01 to 0.06 dB of NF, so pcas was left where it was.
+- **Cascodes removed (attempt b, not adopted).** Without MN2 and MP2 the feeds saturate with room
+  to spare, but the CG drains sit on out: C_rf is 200 fF at ss_hot and the ring's noise doubles
+  the baseband share (NF 9.49 dB). Removing only MP2 gave 156 fF and 8.68 dB.
+- **Review netlist not valid SPICE.** The LNTA netlist sent for review came from a scratch
+  generator that left a Python fragment on one line, and ngspice silently dropped the two
+  devices on it (the vdd ESD diode and a 500 kohm pull-up on the PMOS CG gate replica). The
+  fresh reviewer caught it. The first sizing round was done without the ESD diode, which read
+  0.2 to 0.4 dB low at the slow corners. Every later figure comes from the xschem netlist, and
+  the pull-up, which raised pgate by 51 mV and squeezed the PMOS feed, was left out because the
+  NMOS feed already turns the stack off with iref at zero (stack current 80 pA at ss_cold).
+- **Saturation margin of the stack (open).** The stack is the PMOS feed and its resistor, MP1,
+  MP2, MN2, MN1 and the NMOS feed and its resistor in series. At ss_hot the four stack devices
+  need about 0.75 V of vdss and each saturated feed about 0.2 V with its 0.055 V drop, so 1.08 V
+  leaves the feeds at the edge of triode (MPF -0.051 V, MNF -0.043 V) and MP1 at -0.084 V. The
+  cascode-bias devices share the same headroom (MN1 with MB5 under ncas, MP1 with MB7 over pcas):
+  ncas sits within 0.07 V of vdd at ss_hot by its definition (the NMOS cascode's gate drive over
+  dn1), so no current source fed from vdd can keep its margin there. The stack is sized to share
+  the shortfall, and signoff/pending has each figure.
 - **Cascode at minimum length.** MN2 at 0.13 um saves switched capacitance and saturation voltage
   but needs about 0.05 V more gate drive, which comes out of MN1 and MB5. It was kept for C_rf.
 - **Wider bias diode lost its own margin.** Widening MB2 to lower MB7's saturation voltage dropped
   MB2 to 0.089 V at ff_hot, because a diode's margin is VGS less vdss. MB2 is 6 um and MB7 3.75 um.
 - **Output capacitance.** The LNTA output carried about 90 fF, nearly the whole of the mixer's
   0.1 pF switched-capacitance budget (see C_rf below).
-- **Cascode noise set by the CG drains (open).** The source node of MP2 carries 147 fF, about
-  90 fF of it from MP1's drain, and that of MN2 100 fF, about 65 fF from MN1. Junctions are a
-  fifth of it. A narrower MP1 gained 0.3 in F; a narrower MN1 gained nothing, because the CG's
-  own noise rises as its gm falls. Beyond that, RN and RP (a quarter of the input conductance)
-  and the headroom set the CG noise.
+- **Cascode noise set by the CG drains.** The source node of MP2 carries about 150 fF, most of it
+  MP1's drain, and that of MN2 about 100 fF, most of it MN1's. With the feeds the two cascodes
+  still give 0.89 of F at ss_hot (doc/noise.md). A PMOS cascode in triode adds as much as MP1
+  (0.65 each at ss_hot), which is why the PMOS side's margins were balanced first.
 - **Active gm-boosting did not pay (not adopted).** A current-reuse inverter driving both CG
   gates cut the CG, cascode and resistor shares as planned, but its own noise, weighted by the
   source admittance at rf_in, took their place. It lagged 70 degrees at 2.44 GHz, so the match
@@ -58,7 +82,10 @@ where they miss a row of the specification.
 - **Switch on-resistance.** 16 um switches reached 173 ohm at ss_hot. 20 um switches with 1 pF gate
   capacitors reached 129 ohm. Once the TIA input level rose with the baseband's new sizes, 18 um
   read 140 ohm and 16 um 161 ohm, so the switches are 17 um (150 ohm at ss_hot, 81 ohm at
-  ss_cold).
+  ss_cold). With the LNTA's current-source feeds the
+  switches went to 9.5 um (5 fingers) for C_rf, about 145 ohm at ss_cold. Wider switches convert
+  more of the RF current in the chain (0.826 mS per volt of EMF at 17 um against 0.805 at 10.6 um
+  and 0.787 at 8.5 um, ss_hot) but raise C_rf by about 3.5 fF a finger.
 - **lo_bias generator below the margin (open).** M10 enables the supply-tracking branch and works
   in triode by design: saturated, its own gate drive would set the branch current in place of R1
   and lo_bias would lose its vdd/4 tracking. M12 sinks from lo_bias, which sits at 0.11 V at
@@ -180,6 +207,19 @@ where they miss a row of the specification.
 - **Stability probes lost in a command bench.** Run through hayrick.ring, the stability deck
   asked for v(xdut.xtia_i.boost_p), which the extracted baseband names xtia_i_boost_p, and every
   measure failed. signoff maps such probes in a deck only, so the stability bench stays a deck.
+
+- **Input-impedance ammeters shorted the RF half.** The first ammeters for zin_ohm named the
+  baseband's inputs tia_ip and so on, which the noise deck's RF half already uses for its
+  TIA-input equivalent. The two halves were joined and NF read 21.9 dB at tt. The IF baseband's
+  inputs are bb_ip to bb_qn now, and a unit case reads the bench's own zin lines on 300 ohm per
+  input (300.0 ohm).
+- **Noise bench's gain above the chain's (open).** With 9.5 um switches the gain that the noise
+  bench implies lies 0.3 to 0.8 dB above chain's (0.8 dB at ss_hot), against 0.5 dB or less with
+  17 um switches. The held-on switch sees a steady on-resistance, while the real switches lose
+  current to the RF node's capacitance at each transition, which grows with their on-resistance.
+  The estimate refers the baseband and ring noise through the held-on conversion, so it reads
+  those shares low by that ratio (about 0.35 of F at ss_hot, 0.2 dB of NF). The row keeps the
+  specification's method, and the README quotes both gains.
 
 ## Model
 - **Model gain 2.2 dB above the transistors'.** The first model took i_d as 0.2251 of the
