@@ -79,7 +79,7 @@ plots: netlists layout extract
 	python3 doc/plots.py --runs build/plots --records records --out doc
 
 # RF CURRENT BUDGET
-# The LNTA's terminal currents at 2.442 GHz (signoff/budget.toml) beside the chain's i_d at one
+# The LNTA's terminal currents at 2.442 GHz (budget/budget.toml) beside the chain's i_d at one
 # corner. CHAIN names the --out folder of an earlier chain run at that corner, or the chain runs
 # here. signoff sim exits 1 while a row misses, so its status is printed and the report reads the
 # run folders, which a failed run leaves without their figures.
@@ -89,7 +89,7 @@ CHAIN_RUN = $(or $(CHAIN),$(BUDGET_OUT)/chain_$(CORNER))
 
 budget: netlists layout extract
 	@mkdir -p $(BUDGET_OUT)
-	signoff sim signoff/budget.toml budget --corner $(CORNER) --samples 0 --out $(BUDGET_OUT)/$(CORNER) \
+	signoff sim budget/budget.toml budget --corner $(CORNER) --samples 0 --out $(BUDGET_OUT)/$(CORNER) \
 	  > $(BUDGET_OUT)/$(CORNER).log 2>&1; echo "budget: signoff sim exit $$?"
 ifeq ($(CHAIN),)
 	signoff sim signoff/hayrick_front.toml chain --corner $(CORNER) --samples 0 --out $(CHAIN_RUN) \
