@@ -38,40 +38,45 @@ equivalent.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 40 | 51.4 | 51.5 | 50.9 | 51.2 | 50.9 | transistors |
-| Gain implied by the noise bench (dB, for comparison) | | 51.8 | 51.9 | 51.3 | 51.2 | 51.3 | estimate |
-| Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 8.13 | 7.22 | **9.60** | 6.70 | 8.90 | estimate |
-| S11, 2.40 to 2.48 GHz (dB) | <= -9 | -24.5 | -27.1 | -23.7 | -18.6 | -23.0 | transistors |
-| Image rejection after trim (dB) | >= 10 | 15.6 | 15.5 | 15.4 | 15.0 | 15.6 | extracted baseband |
+| Conversion gain (dB) | >= 40 | 53.4 | 53.7 | 52.4 | 53.3 | 53.0 | transistors |
+| Gain implied by the noise bench (dB, for comparison) | | 53.9 | 54.2 | 53.2 | 53.6 | 53.6 | estimate |
+| Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 6.91 | 6.13 | 8.38 | 5.69 | 7.54 | estimate |
+| Integrated NF at 1.08 V (dB, estimate) | <= 9 (project row) | | | | | 8.16 | estimate |
+| TIA input impedance at 2 MHz, one side (ohm) | report | 843 | 829 | 1327 | 500 | 955 | extracted baseband |
+| S11, 2.40 to 2.48 GHz (dB) | <= -9 | -27.8 | -24.2 | -20.7 | -19.5 | -29.1 | transistors |
+| Image rejection after trim (dB) | >= 10 | 15.6 | 15.5 | 15.4 | 15.1 | 15.6 | extracted baseband |
 | Trim code picked | | 4 | 3 | 1 | 7 | 5 | extracted baseband |
 | Trimmed centre (MHz) | 1.8 to 2.2 | 1.93 | 1.95 | 1.95 | 2.18 | 2.00 | extracted baseband |
 | Untrimmed centre, code 4 (MHz) | report | 1.93 | 1.77 | 1.49 | 2.59 | 2.11 | extracted baseband |
-| Switched capacitance at the RF node (fF) | <= 100 (project row) | 94.6 | 97.1 | 98.0 | 91.3 | 90.8 | transistors |
-| I/Q common-mode loop gain (dB) | <= -10 | -15.5 | -16.9 | -15.2 | -14.6 | -13.6 | extracted baseband |
-| Q against I at the TIA inputs (deg) | 80 to 100 | 87.6 | 87.3 | 89.3 | 89.7 | 88.5 | transistors |
-| Supply power (mW) | <= 2.8 at tt | 1.67 | | | | | transistors |
-| LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | transistors |
-| TIA boost loop overshoot (%) | <= 20 | 7.9 | 9.8 | 6.1 | 11.4 | 6.0 | transistors |
+| Switched capacitance at the RF node (fF) | <= 100 (project row) | 94.9 | 91.8 | 94.8 | 88.3 | 89.8 | transistors |
+| I/Q common-mode loop gain (dB) | <= -10 | -15.5 | -17.1 | -15.3 | -14.7 | -13.7 | extracted baseband |
+| Q against I at the TIA inputs (deg) | 80 to 100 | 88.9 | 88.7 | 89.1 | 90.1 | 89.3 | transistors |
+| Supply power (mW) | <= 2.8 at tt | 1.87 | | | | | transistors |
+| LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.4 | 0.0 | transistors |
+| TIA boost loop overshoot (%) | <= 20 | 7.9 | 9.8 | 6.1 | 11.5 | 6.1 | transistors |
 | TIA bias loop overshoot (%) | <= 20 | 0.8 | 0.8 | 0.7 | 0.8 | 0.7 | transistors |
-| Start-up (us) | <= 20 | 5.2 | 6.9 | 7.6 | 3.6 | 3.9 | transistors |
-| Smallest margin beyond saturation (V) | >= 0.1 (project row) | **-0.076** | **-0.090** | **-0.121** | **0.004** | **-0.038** | transistors |
-| Model against transistor gain (dB) | <= 1 | 0.21 | 0.16 | 0.19 | 0.08 | 0.25 | model and transistors |
-| Out-of-band IIP3, tones 100 and 198 MHz from the LO (dBm) | >= -12 (stretch) | -6.3 | -7.4 | -5.3 | -7.6 | -5.0 | model |
+| Start-up (us) | <= 20 | 4.3 | 5.7 | 6.3 | 2.9 | 3.3 | transistors |
+| Smallest margin beyond saturation (V) | >= 0.1 (project row) | **-0.046** | **-0.057** | **-0.084** | **-0.017** | **-0.070** | transistors |
+| Model against transistor gain (dB) | <= 1 | 0.37 | 0.29 | 0.55 | 0.18 | 0.45 | model and transistors |
+| Out-of-band IIP3, tones 100 and 198 MHz from the LO (dBm) | >= -12 (stretch) | -8.0 | -8.7 | -8.3 | -9.3 | -6.7 | model |
 | Image rejection after trim, model (dB) | >= 10 (project row) | 15.8 | 15.7 | 15.8 | 15.1 | 15.7 | model |
 
-"Transistors" is the extracted baseband with the other blocks as schematics. The LNTA level
-loop's step response is monotonic. A 60 us scratch run of the stability deck at ss_cold moved
-the PMOS gate by less than 1 uV after 6 us, so the bench's 6 us window holds its settled value.
+"Transistors" is the extracted baseband with the other blocks as schematics. The LNTA's common-gate
+sources are fed by source-degenerated current sources, and its level loop trims the PMOS feed
+(doc/noise.md). The level loop's step response is monotonic at four corners and overshoots by
+0.4 % at ff_cold.
 
-The 20-sample mismatch runs at tt give a worst image rejection of 12.9 dB and a worst
+The 20-sample mismatch runs at tt give a worst image rejection of 12.85 dB and a worst
 common-mode loop gain of -15.0 dB. The chain bench also prints the RF-to-TIA conversion
-(0.88 mS at tt), the baseband transimpedance at 2 MHz (422 kohm at tt) and the largest switch VGS
-of the run (1.10 V at tt, 1.21 V at ff_cold). The gain that the noise bench's two runs imply
-lies within 0.5 dB of chain's at every corner. Figures in bold miss their limit and stand in
-`signoff/pending` with their reasons. The noise figure misses at ss_hot after three recorded
-attempts (doc/noise.md). The margin row misses in the LNTA stack, which cannot give four devices
-0.1 V each in 1.08 V, and in the lo_bias generator (doc/failures.md). Every baseband device keeps
-0.106 V or more.
+(1.11 mS at tt, 0.81 mS at ss_hot), the baseband transimpedance at 2 MHz (422 kohm at tt) and
+the largest switch VGS of the run (1.11 V at tt, 1.23 V at ff_cold). The gain that the noise
+bench's two runs imply lies 0.27 to 0.80 dB above chain's, because its held-on switch converts a
+little more of the RF current than the switching mixer does (doc/failures.md). The noise figure
+holds at every corner and at the four crossings (8.52 dB at ss_bcs, the worst), and tt meets the
+7.5 dB stretch. Figures in bold miss their limit and stand in `signoff/pending` with their
+reasons. The margin row misses in the LNTA stack, which cannot give two current-source feeds and
+four stack devices 0.1 V each in 1.08 V, and in the lo_bias generator (doc/failures.md). Every
+baseband device keeps 0.106 V or more.
 
 The model bench (`hayrick.model`) runs, at each corner, the C_rf probe, the trim search, a fit of a
 first-order complex pole to each code's transimpedance from the search's runs, the noise bench's
@@ -81,7 +86,7 @@ It writes the model's parameters, runs the model in both simulators (which must 
 figures) and then the chain's own transient at the picked code. Z_T at 2 MHz comes, as in the chain
 bench, from the search's sweep of that code. Where the search finds no centre, as under the
 polarity fault, there is no wanted channel, so the bench makes neither the two-tone run nor the
-chain and leaves the gain error and the IIP3 unmeasured. The model's gain lies within 0.25 dB of
+chain and leaves the gain error and the IIP3 unmeasured. The model's gain lies within 0.55 dB of
 the transistors' at every corner. The model's records (the image-rejection sweep of every code and
 the two-tone records at every corner) are in `records/`, and the datasheet is doc/datasheet.md.
 

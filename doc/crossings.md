@@ -17,41 +17,47 @@ run is
     make crossings
 
 which calls `signoff sim crossings/crossings.toml chain s11 noise trim cmloop stability startup
-margins --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0`. Mismatch samples were not
-run at the crossings. The startup figures come from a second run of the startup bench alone,
-after its inner probes were moved to the cells' own instances (the first run could not read the
-M5 gates of the extracted baseband).
+margins --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0`. It was run once on the
+design of commit f355a01 (the LNTA with current-source feeds, 9.5 um mixer switches), which no
+later commit changes as a circuit. Mismatch samples were not run at the crossings. The noise bench
+also runs at 1.08 V for the project row at ff_hot, which puts ff_hot_low and ss_bcs twice in the
+log with the same figures.
 
 ## Results
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | >= 40 | 52.6 | 49.8 | 49.7 | 52.3 |
-| Integrated NF (dB, estimate) | <= 9 | 6.57 | **9.53** | **10.12** | 6.35 |
-| S11 (dB) | <= -9 | -21.3 | -24.4 | -22.3 | -19.1 |
+| Conversion gain (dB) | >= 40 | 54.7 | 51.2 | 51.7 | 54.1 |
+| Integrated NF (dB, estimate) | <= 9 | 5.67 | 8.16 | 8.52 | 5.66 |
+| S11 (dB) | <= -9 | -20.2 | -22.7 | -19.7 | -17.9 |
 | Image rejection (dB) | >= 10 | 15.4 | 15.4 | 15.5 | 15.3 |
 | Trim code, trimmed centre (MHz) | 1.8 to 2.2 | 3, 2.05 | 4, 2.03 | 3, 2.04 | 4, 2.04 |
 | Untrimmed centre (MHz) | report | 1.87 | 2.03 | 1.87 | 2.04 |
-| C_rf (fF) | <= 100 | 96.5 | 92.8 | 90.4 | 99.3 |
-| CM loop gain (dB) | <= -10 | -18.3 | -13.1 | -13.2 | -17.8 |
-| Q against I (deg) | 80 to 100 | 90.0 | 89.6 | 89.5 | 90.1 |
-| Supply power (mW) | report | 1.84 | 1.51 | 1.33 | 2.09 |
-| Peak switch VGS (V) | report | 1.33 | 0.88 | 1.01 | 1.21 |
-| LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.0 |
-| TIA boost loop overshoot (%) | <= 20 | 12.0 | 5.3 | 6.1 | 10.3 |
-| TIA bias loop overshoot (%) | <= 20 | 0.8 | 0.7 | 0.8 | 0.7 |
-| Start-up (us) | <= 20 | 6.1 | 4.5 | 5.2 | 5.5 |
-| Smallest saturation margin (V) | >= 0.1 | **-0.082** | **-0.081** | **-0.101** | **-0.065** |
+| C_rf (fF) | <= 100 | 94.5 | 95.8 | 86.7 | **107.7** |
+| CM loop gain (dB) | <= -10 | -18.3 | -13.0 | -13.3 | -17.5 |
+| Q against I (deg) | 80 to 100 | 88.9 | 89.6 | 89.4 | 89.3 |
+| Supply power (mW) | report | 2.07 | 1.70 | 1.48 | 2.35 |
+| Peak switch VGS (V) | report | 1.34 | 0.89 | 1.02 | 1.22 |
+| RF-to-TIA conversion (mS per volt of EMF) | report | 1.349 | 0.850 | 0.799 | 1.393 |
+| TIA input impedance at 2 MHz (ohm) | report | 611 | 1102 | 1293 | 521 |
+| LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 1.9 |
+| TIA boost loop overshoot (%) | <= 20 | 12.0 | 5.3 | 6.2 | 10.2 |
+| TIA bias loop overshoot (%) | <= 20 | 0.8 | 0.7 | 0.8 | 0.8 |
+| Start-up (us) | <= 20 | 4.9 | 3.9 | 4.4 | 4.4 |
+| Smallest saturation margin (V) | >= 0.1 | **0.004** | **-0.091** | **-0.097** | **-0.080** |
 
-Every block works at every crossing. Two rows miss:
+Every block works at every crossing, and the noise figure now holds at all four (it missed at
+ss_bcs with 10.12 dB and at ff_hot_low with 9.53 dB before the feeds). Two rows miss:
 
-- The noise figure misses at ss_bcs (10.12 dB) and ff_hot_low (9.53 dB). Both are hot with the
-  low supply, like ss_hot, where the row already misses after three recorded attempts, and the
-  RF-to-TIA conversion at ss_bcs is lower still (0.63 mS per volt against 0.68 mS at ss_hot).
-  These cases stand with the noise figure in signoff/pending.
-- The saturation margin misses where it misses at the signed-off corners: the lo_bias enable M10,
-  the LNTA stack (MN1 and MP1 down to -0.066 and -0.072 V at ss_bcs), and at ff_hot_low the bias
-  devices M9, M12 and M11. At ff_hot_low six baseband devices fall to 0.096 to 0.099 V, the only
-  place where a baseband device is short. These stand with the margin row in signoff/pending.
+- C_rf misses at ff_wcs (107.7 fF). Fast devices with wcs resistors put the NMOS cascode 0.08 V
+  into triode, because its gate step above ngate is an rppd drop that grows with the resistors
+  while the devices' gate drives shrink. Its output admittance then carries more of dn1's
+  capacitance to out. A shorter step (27 to 37 kohm against 37) brought it to 97.5 to 100.6 fF in
+  scratch runs, but put MN1 into triode at ss_bcs and raised NF there to 8.66 to 8.87 dB. A step
+  that follows the devices rather than rppd is open, and the case stands in signoff/pending.
+- The saturation margin misses where it misses at the signed-off corners: the LNTA stack and its
+  cascode-bias sources (down to -0.097 V at ss_bcs), and at ff_hot_low the bias devices M9 and
+  M12. Every baseband device keeps 0.1 V or more except at ff_hot_low, where six fall to 0.096 to
+  0.099 V. These stand with the margin row in signoff/pending.
 
 No block was mended for the crossings, so no row was added to the sign-off configuration.

@@ -132,9 +132,30 @@ where they miss a row of the specification.
   -2.6 dB near 3 MHz, because of the pole at the large M5 gate. M5 is now 4 um / 2 um.
 - **Trim reach at ff_cold.** Moving the M_IM drop from its own source resistor to Rx put the
   ff_cold centre at 2.74 MHz at code 7. The drop stays on the per-device resistor and M_IM is wider.
-- **Boost gain below plan (open).** The boost NMOS has gm/gds of about 26 at L = 1 um, so A is about
-  25 rather than 45 and Z_in is 274 to 607 ohm rather than 300 ohm. A cascoded boost device would
-  restore it.
+- **Boost gain below plan (open, tried).** The 70 um / 1 um boost NMOS has gm/gds of 25 to 39, so
+  A is 24 to 32 and the TIA input impedance at 2 MHz 500 to 1330 ohm a side. A boost gain of 38 to
+  49 was tried on a drawn and extracted baseband of its own, and not taken because NF rose by 0.06
+  to 0.13 dB with the feeds' LNTA (doc/noise.md). What it took, for a later attempt:
+  - M3 at 150 um / 5 um in 25 um fingers (wide fingers lower the long device's threshold and put
+    the input at 0.28 V at ff_hot) and M4 at 150 um / 3 um, because at ss_cold the 2 um M4 held A
+    near 37.
+  - A 2 kohm rppd in series with each 4 pF input capacitor (14.7 % worst overshoot). 8 and 12 pF
+    gave only 23 and 20 % on the extracted baseband, because the long device's channel charge
+    delays its current near crossover, and widened the block by half or more. M3's gate then adds
+    about 5 pF at the input and is the RF sink.
+  - 40 um / 1 um CM sense mirrors in place of 80 um / 2 um, because the slower boost loop took the
+    CM loop to -6.3 dB at ff_cold.
+  - One M4 gate line shared by both TIAs. With M3's lower gm/Id a 13 % error in one TIA's
+    MB2/MB3 mirror put the I and Q input levels 12 mV apart, the ring carried 2.8 uA from one TIA
+    to the other (M5 sinks 1.8 uA), and the 20-sample image rejection fell to 8.5 dB. Shared, the
+    levels sat within 0.32 mV and the worst sample read 15.3 dB (12.9 dB on the kept TIA), which
+    bears on the first stage's I/Q balance.
+  - The boost amplifier's noise reaches the output through the input admittance, and it rose two
+    to three times with M3's gate capacitance and lower gm/Id.
+- **cap_cmim unit sizes in the layout script.** A 2 um CM capacitor shorted cmfb to vss in LVS,
+  because the top-plate strap at h - 1.2 um and the bottom-plate via stack at -h + 0.6 um overlap
+  for a half-width h of 1 um. Units of 31.6 and 36.5 um a side came out of LVS with their top plates
+  unconnected, while 25.8 and 28.9 um pass, so a larger capacitor must use more units.
 - **Load degeneration below plan (open).** The 0.08 V drop limit with gm/Id of 25 to 33 allows
   g R_s of about 0.7, not 2. Load PMOS devices are 1 um long, because 5 um buys no VSG at 2 uA and
   its gate area would exceed the node's capacitance budget. The untrimmed spread, 1.56 to
