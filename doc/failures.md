@@ -33,7 +33,7 @@ where they miss a row of the specification.
   cut their saturation voltage but put C_rf at 122 fF. The cascodes are 14 um and 28 um, and the
   mixer switches went from 17 um to 9.5 um, which also lowered the noise estimate (the ring
   follows C_rf). The PMOS cascode's output admittance depends on its drain-source voltage: a
-  lower pcas that gave MP1 0.03 V more raised C_rf by 3 fF at tt and 3.5 fF at ff, 85 C, 1.08 V
+  lower pcas that gave MP1 0.03 V more raised C_rf by about 3 fF at tt and at ff, 85 C, 1.08 V
   (99.0 fF) for 0.01 to 0.06 dB of NF, so pcas was left where it was.
 - **Cascodes removed (attempt b, not adopted).** Without MN2 and MP2 the feeds saturate with room
   to spare, but the CG drains sit on out: C_rf is 200 fF at ss_hot and the ring's noise doubles
@@ -41,10 +41,11 @@ where they miss a row of the specification.
 - **Review netlist not valid SPICE.** The LNTA netlist sent for review came from a scratch
   generator that left a Python fragment on one line, and ngspice silently dropped the two
   devices on it (the vdd ESD diode and a 500 kohm pull-up on the PMOS CG gate replica). The
-  fresh reviewer caught it. The first sizing round was done without the ESD diode, which read
-  0.2 to 0.4 dB low at the slow corners. Every later figure comes from the xschem netlist, and
-  the pull-up, which raised pgate by 51 mV and squeezed the PMOS feed, was left out because the
-  NMOS feed already turns the stack off with iref at zero (stack current 80 pA at ss_cold).
+  fresh reviewer caught it. The first sizing round ran without both devices, and with them back
+  the noise estimate rose by 0.2 dB at ss_hot and 0.5 dB at ss_bcs. Every later figure comes
+  from the xschem netlist. The pull-up, which raised pgate by 51 mV and squeezed the PMOS feed,
+  was left out, because the NMOS feed already turns the stack off with iref at zero (80 pA of
+  stack current at ss_cold in the reviewer's run).
 - **Saturation margin of the stack (open).** The stack is the PMOS feed and its resistor, MP1,
   MP2, MN2, MN1 and the NMOS feed and its resistor in series. At ss_hot the four stack devices
   need about 0.75 V of vdss and each saturated feed about 0.2 V with its 0.055 V drop, so 1.08 V
