@@ -229,10 +229,7 @@ def vectors(owner, probes):
 
 
 def print_commands(names, output):
-    lines = ["set numdgt=12"]
-    for start in range(0, len(names), PER_PRINT):
-        lines.append("print " + " ".join(f"i({name})" for name in names[start:start + PER_PRINT]) + f" >> {output}")
-    return lines
+    return ["set numdgt=12", *spice.batched_prints([f"i({name})" for name in names], output, PER_PRINT)]
 
 
 def read_currents(path, names):

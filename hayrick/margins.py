@@ -30,11 +30,7 @@ def read_devices(path):
 
 
 def print_commands(names, output):
-    lines = ["op"]
-    for start in range(0, len(names), PER_PRINT):
-        vectors = " ".join(f"@{name}[vsat]" for name in names[start:start + PER_PRINT])
-        lines.append(f"print {vectors} >> {output}")
-    return lines
+    return ["op", *spice.batched_prints([f"@{name}[vsat]" for name in names], output, PER_PRINT)]
 
 
 def read_margins(path, names):

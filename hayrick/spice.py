@@ -66,6 +66,12 @@ def write_deck(template, folder, commands=(), prelude=(), name=None, own_control
     return deck
 
 
+def batched_prints(expressions, output, per_print):
+    """print lines that append the expressions to output, per_print of them a line."""
+    return [f"print {' '.join(expressions[start:start + per_print])} >> {output}"
+            for start in range(0, len(expressions), per_print)]
+
+
 def run(deck, folder):
     """Run ngspice in batch mode in folder and return its output. Any error line fails the run."""
     folder = Path(folder)

@@ -121,13 +121,13 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `make budget` | Prints where the LNTA's RF current goes at 2.442 GHz and the chain's i_d, at CORNER (default tt), from budget/budget.toml and a chain run or the one that CHAIN names (outside CI) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
-`signoff/pending`. In a fresh clone of commit 065beb1 with an empty HOME and nothing else running,
-`.ci/run` took 22.0 minutes of wall time and 127 CPU minutes on 8 cores (17.5 minutes for the rows
-of signoff/hayrick_front.toml, 2.6 for its three faults, under one minute for
+`signoff/pending`. In a fresh clone of commit 7ee7e2f with an empty HOME and nothing else running,
+`.ci/run` took 23.5 minutes of wall time and 137 CPU minutes on 8 cores (19.3 minutes for the rows
+of signoff/hayrick_front.toml, 2.5 for its three faults, under one minute for
 signoff/baseband.toml), ended with exit 0 (SIGNOFF PASS for signoff/baseband.toml, SIGNOFF OPEN
-for signoff/hayrick_front.toml) and gave every figure of the tables above. A clone of c1cc360, the
-same circuits, took 30.5 minutes while other simulations shared the machine, with the same
-figures. With eight runs sharing the 8 cores, a chain run takes 7 to 9 minutes at one corner on
+for signoff/hayrick_front.toml) and gave every figure of the tables above. Clones of 065beb1 and
+c1cc360, the same circuits, took 22.0 minutes and, while other simulations shared the machine,
+30.5 minutes, with the same figures. With eight runs sharing the 8 cores, a chain run takes 7 to 9 minutes at one corner on
 the extracted baseband and a model run about 9 (its chain transient included).
 
 The chain transient stays at `tran 5p 110n` with the configuration's reltol=1e-4. We ran the chain

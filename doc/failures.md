@@ -243,6 +243,10 @@ where they miss a row of the specification.
   those shares low by that ratio (about 0.35 of F at ss_hot, 0.2 dB of NF). The row keeps the
   specification's method, and the README quotes both gains.
 
+- **Budget configuration among the sign-off ones.** The RF current budget's configuration was
+  first placed in signoff/, whose every configuration CI must run whole, though the budget is a
+  make target outside CI. It is in budget/ now, as the crossings' is in crossings/.
+
 ## Model
 - **Model gain 2.2 dB above the transistors'.** The first model took i_d as 0.2251 of the
   held-on switch's RF current, but a sixth of the mixer's current circulates in the ring
