@@ -101,8 +101,40 @@ def search_commands():
                       f"alterparam seq={sequence}", "reset", SWEEP,
                       "let power = mag(v(out_ip) - v(out_in))^2 + mag(v(out_qp) - v(out_qn))^2",
                       f"wrdata {table_name(code, sequence)} power",
-                      *transimpedance_table(transimpedance_name(code, sequence)), "destroy all"]
+                      *transimpedance_table(transimpedance_name(code, sequence)),
+                      *phasor_table(phasor_name(code, sequence)), "destroy all"]
     return lines
+
+
+def phasor_name(code, sequence):
+    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_iq.txt"
+
+
+def phasor_table(name):
+    """Control lines that write the differential I and Q output phasors (real, imaginary each)."""
+    return ["let vi = v(out_ip) - v(out_in)", "let vq = v(out_qp) - v(out_qn)",
+            "let vi_re = real(vi)", "let vi_im = imag(vi)", "let vq_re = real(vq)", "let vq_im = imag(vq)",
+            f"wrdata {name} vi_re vi_im vq_re vq_im"]
+
+
+def read_phasors(folder, code, sequence):
+    """Frequencies and the complex I and Q output phasors of one code and input sequence."""
+    name = phasor_name(code, sequence)
+    rows = spice.read_table(Path(folder) / name, 5)
+    frequency = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+        raise spice.DataError(f"{name}: frequencies do not rise")
+    return frequency, [complex(row[1], row[2]) for row in rows], [complex(row[3], row[4]) for row in rows]
+
+
+def imbalance_db(folder, code, at=TARGET_HZ):
+    """I over Q output amplitude in dB under the wanted drive, at one frequency."""
+    frequency, in_phase, quadrature = read_phasors(folder, code, WANTED)
+    try:
+        return 20 * math.log10(interpolate(frequency, [abs(value) for value in in_phase], at)
+                               / interpolate(frequency, [abs(value) for value in quadrature], at))
+    except spice.DataError as error:
+        raise spice.DataError(f"{phasor_name(code, WANTED)}: {error}") from None
 
 
 def transimpedance_name(code, sequence):
@@ -154,6 +186,7 @@ def main(arguments):
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
         crf_ff, result, _ = trimmed(arguments[0], folder)
+        imbalance = imbalance_db(folder, result.code)
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"trim: {error}") from None
     print(f"crf_ff = {crf_ff:.4f}")
@@ -164,6 +197,8 @@ def main(arguments):
     print(f"fc_mhz = {result.centre_hz / 1e6:.4f}")
     print(f"fc_untrimmed_mhz = {result.untrimmed_hz / 1e6:.4f}")
     print(f"ir_db = {result.rejection_db:.3f}")
+    print(f"iq_imbalance_signed_db = {imbalance:.3f}")
+    print(f"iq_imbalance_db = {abs(imbalance):.3f}")
 
 
 if __name__ == "__main__":

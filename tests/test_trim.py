@@ -115,3 +115,35 @@ def test_transimpedance_missing_garbled_or_short_table_fails(tmp_path):
     write_transimpedance(tmp_path, 4, [(1e6, 0, 0, 0.8), (4e6, 6e4, -8e4, 0.8)])
     with pytest.raises(spice.DataError, match="not positive"):
         trim.transimpedance_at(tmp_path, 4)
+
+
+# I/Q AMPLITUDE IMBALANCE
+def write_phasors(folder, code, rows, sequence=trim.WANTED):
+    lines = [" frequency vi_re vi_im vq_re vq_im"] + [" ".join(str(value) for value in row) for row in rows]
+    (folder / trim.phasor_name(code, sequence)).write_text("\n".join(lines) + "\n")
+
+
+def test_imbalance_of_a_known_pair(tmp_path):
+    # |V_I| = 5 (3 + j4) and |V_Q| = 2.5 at 2 MHz: 20 log10(2) = 6.0206 dB, and -6.0206 dB with
+    # I and Q exchanged.
+    write_phasors(tmp_path, 4, [(1e6, 1, 0, 1, 0), (2e6, 3, 4, 0, 2.5), (4e6, 1, 0, 1, 0)])
+    assert trim.imbalance_db(tmp_path, 4) == pytest.approx(6.0206, abs=1e-4)
+    write_phasors(tmp_path, 4, [(1e6, 1, 0, 1, 0), (2e6, 0, 2.5, 3, 4), (4e6, 1, 0, 1, 0)])
+    assert trim.imbalance_db(tmp_path, 4) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_imbalance_between_points(tmp_path):
+    # |V_I| 4 and 1 at 1 and 4 MHz gives 2 at 2 MHz; |V_Q| is 1 throughout: 6.0206 dB.
+    write_phasors(tmp_path, 1, [(1e6, 0, 4, 1, 0), (4e6, 1, 0, 0, -1)])
+    assert trim.imbalance_db(tmp_path, 1) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_imbalance_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(spice.DataError, match="missing"):
+        trim.imbalance_db(tmp_path, 4)
+    write_phasors(tmp_path, 4, [(1e6, 1, 0, 1, 0), (4e6, 1, "x", 1, 0)])
+    with pytest.raises(spice.DataError, match="cannot read"):
+        trim.imbalance_db(tmp_path, 4)
+    write_phasors(tmp_path, 4, [(1e6, 1, 0, 1), (4e6, 1, 0, 1)])
+    with pytest.raises(spice.DataError, match="columns"):
+        trim.imbalance_db(tmp_path, 4)
