@@ -141,6 +141,11 @@ def transimpedance_name(code, sequence):
     return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_zt.txt"
 
 
+def first_transimpedance_name(code, sequence):
+    """The same table read at the first stage's outputs, ahead of the second-order stage."""
+    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_first_zt.txt"
+
+
 def transimpedance_table(name):
     """Control lines that write v_I / i_d,I (real, imaginary) and |i_d| per unit source current."""
     return ["let zt = (v(out_ip) - v(out_in)) / ((i(vinput_ip) - i(vinput_in)) / 2)",
