@@ -117,9 +117,13 @@ def phasor_table(name):
             f"wrdata {name} vi_re vi_im vq_re vq_im"]
 
 
-def read_phasors(folder, code, sequence):
-    """Frequencies and the complex I and Q output phasors of one code and input sequence."""
-    name = phasor_name(code, sequence)
+def first_phasor_name(code, sequence):
+    """The same phasors read at the first stage's outputs, ahead of the second-order stage."""
+    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_first_iq.txt"
+
+
+def read_phasors(folder, name):
+    """Frequencies and the complex I and Q output phasors of one phasor table."""
     rows = spice.read_table(Path(folder) / name, 5)
     frequency = [row[0] for row in rows]
     if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
@@ -129,7 +133,7 @@ def read_phasors(folder, code, sequence):
 
 def imbalance_db(folder, code, at=TARGET_HZ):
     """I over Q output amplitude in dB under the wanted drive, at one frequency."""
-    frequency, in_phase, quadrature = read_phasors(folder, code, WANTED)
+    frequency, in_phase, quadrature = read_phasors(folder, phasor_name(code, WANTED))
     try:
         return 20 * math.log10(interpolate(frequency, [abs(value) for value in in_phase], at)
                                / interpolate(frequency, [abs(value) for value in quadrature], at))
