@@ -24,14 +24,15 @@ xtrim trim0 trim1 trim2 trim_pins b0={b0} b1={b1} b2={b2} high={vdd}
 
 * CHAIN
 * The zero-volt sources are the bench's ammeters at the TIA inputs.
-xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss ibias_bq bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xmixer lnta_out lo_0 lo_90 lo_180 lo_270 lo_bias if_ip if_in if_qp if_qn vss mixer
 vmon_ip if_ip tia_ip 0
 vmon_in if_in tia_in 0
 vmon_qp if_qp tia_qp 0
 vmon_qn if_qn tia_qn 0
-xbaseband tia_ip tia_in tia_qp tia_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
+xbaseband tia_ip tia_in tia_qp tia_qn first_ip first_in first_qp first_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
+xstage first_ip first_in first_qp first_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bq vdd vss complex_biquad
 xloads out_ip out_in out_qp out_qn vss if_loads
 
 .save i(vmon_ip) i(vmon_in) i(vmon_qp) i(vmon_qn) i(vvdd) v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn)

@@ -17,7 +17,7 @@ rref iref 0 1meg
 vemf emf 0 dc 0 ac 1 sin(0 {emf} {ftone})
 rsrc emf port 50
 xwire port rf_in bond_wire
-xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss ibias_bq bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xswitch lnta_out switch_out lo_bias vss held_switch high={0.75*vdd}
 vmon switch_out tia_ip 0

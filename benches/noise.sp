@@ -20,7 +20,7 @@ rref iref 0 1meg
 vemf emf 0 dc 0 ac 1
 rsrc emf port 50
 xwire port rf_in bond_wire
-xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss ibias_bq bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xswitch lnta_out switch_out lo_bias vss held_switch high={0.75*vdd}
 vmon switch_out tia_ip 0
@@ -29,15 +29,17 @@ xtia_input tia_ip vss cap_cmim w=51.64u l=51.64u m=1
 rtia_input tia_ip tia_level 400 noisy=0
 vtia_level tia_level 0 {tia_level}
 
-* IF: BASEBAND FED THROUGH THE MIXER'S IF SOURCE ADMITTANCE
+* IF: BASEBAND AND SECOND-ORDER STAGE FED THROUGH THE MIXER'S IF SOURCE ADMITTANCE
 vvdd_if vdd_if 0 {vdd}
 * The zero-volt sources are ammeters at the TIA inputs, for the input impedance.
-xif bb_ip bb_in bb_qp bb_qn if_oip if_oin if_oqp if_oqn trim0 trim1 trim2 if_bias vdd_if vss baseband
+xif bb_ip bb_in bb_qp bb_qn if_fip if_fin if_fqp if_fqn trim0 trim1 trim2 if_bias vdd_if vss baseband
+xif_stage if_fip if_fin if_fqp if_fqn if_oip if_oin if_oqp if_oqn trim0 trim1 trim2 if_stage_bias vdd_if vss complex_biquad
 vinput_ip if_ip bb_ip 0
 vinput_in if_in bb_in 0
 vinput_qp if_qp bb_qp 0
 vinput_qn if_qn bb_qn 0
 iif_bias if_bias 0 30u
+iif_stage_bias if_stage_bias 0 10u
 iif_ip 0 if_ip dc 0 ac 1 0
 iif_in if_in 0 dc 0 ac 1 0
 iif_qp 0 if_qp dc 0 ac 1 {90*seq}

@@ -60,21 +60,22 @@ xswitch rfnode gate if vss sg13_lv_nmos w=9.5u l=0.13u ng=5 m=1
 .ends held_switch
 
 * RF NODE PROBE
-* The LNTA, mixer and baseband with the LO pins low and their own supply and bias, for an AC
+* The LNTA, mixer, baseband and second-order stage with the LO pins low and their own supply and bias, for an AC
 * admittance run at the mixer's RF node (benches/rf_node.sp). C_rf then takes in the LNTA output,
 * the coupling capacitor and the wire loads. The rppd bar gives the sheet resistance at the corner.
 .subckt rf_node_probe vss
 vsupply vdd vss {vdd}
 ireference vss iref 10u
 rreference iref vss 1meg
-xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss ibias_bq bias
 rsource port vss 50
 xwire port rf_in bond_wire
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xmixer lnta_out lo lo lo lo lo_bias if_ip if_in if_qp if_qn vss mixer
 rlo lo vss 50
 xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
-xbaseband if_ip if_in if_qp if_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
+xbaseband if_ip if_in if_qp if_qn first_ip first_in first_qp first_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
+xstage first_ip first_in first_qp first_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bq vdd vss complex_biquad
 xloads out_ip out_in out_qp out_qn vss if_loads
 xsheet sheet vss vss rppd w=1u l=20u b=0 m=1
 isheet vss sheet 10u

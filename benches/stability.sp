@@ -22,7 +22,7 @@ iiref 0 iref 10u
 rref iref 0 1meg
 rsrc port 0 50
 xwire port rf_in bond_wire
-xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss ibias_bq bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xmixer lnta_out lo lo lo lo lo_bias in_ip in_in in_qp in_qn vss mixer
 rlo lo 0 50

@@ -23,10 +23,11 @@ xtrim trim0 trim1 trim2 trim_pins b0=0 b1=0 b2=1 high={vdd}
 * CHAIN
 * The blocks of hayrick_front at the top level, so that inner nets are probed in each cell.
 * 10 nA into one output lets a latch pick a side.
-xbias iref ibias_lnta ibias_bb lo_bias vdd vss bias
+xbias iref ibias_lnta ibias_bb lo_bias vdd vss ibias_bq bias
 xlnta rf_in lnta_out ibias_lnta vdd vss lnta
 xmixer lnta_out lo_0 lo_90 lo_180 lo_270 lo_bias if_ip if_in if_qp if_qn vss mixer
-xbaseband if_ip if_in if_qp if_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
+xbaseband if_ip if_in if_qp if_qn first_ip first_in first_qp first_qn trim0 trim1 trim2 ibias_bb vdd vss baseband
+xstage first_ip first_in first_qp first_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias_bq vdd vss complex_biquad
 iimbalance 0 out_ip 10n
 xloads out_ip out_in out_qp out_qn vss if_loads
 

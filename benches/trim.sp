@@ -1,4 +1,4 @@
-* hayrick-front trim: the baseband alone with quadrature currents, template of the trim-code search
+* hayrick-front trim: the baseband and second-order stage with quadrature currents, template of the trim-code search
 .include benches/sources.spice
 .param b0=0 b1=0 b2=1 seq=1
 
@@ -6,9 +6,11 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* BASEBAND
-xdut in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias vdd vss baseband
+* BASEBAND AND SECOND-ORDER STAGE
+xdut in_ip in_in in_qp in_qn first_ip first_in first_qp first_qn t0 t1 t2 ibias vdd vss baseband
+xstage first_ip first_in first_qp first_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias_stage vdd vss complex_biquad
 iib ibias 0 30u
+iib_stage ibias_stage 0 10u
 xtrim t0 t1 t2 trim_pins b0={b0} b1={b1} b2={b2} high={vdd}
 xloads out_ip out_in out_qp out_qn vss if_loads
 

@@ -61,25 +61,60 @@ def centre(frequency, power):
     return math.exp(-b / (2 * a)) if a < 0 else frequency[peak]
 
 
+def rejection_db(response, at=TARGET_HZ):
+    """Wanted over image output power of one code at one frequency, in dB."""
+    return 10 * math.log10(interpolate(response.frequency, response.wanted, at)
+                           / interpolate(response.frequency, response.image, at))
+
+
 def search(responses):
     """Pick the code whose centre lies nearest the target; ties go to the lower code."""
     if MID_CODE not in responses:
         raise spice.DataError(f"code {MID_CODE} is missing, so the untrimmed centre is unknown")
     centres = {code: centre(item.frequency, item.wanted) for code, item in responses.items()}
     code = min(sorted(centres), key=lambda one: abs(centres[one] - TARGET_HZ))
-    chosen = responses[code]
-    wanted = interpolate(chosen.frequency, chosen.wanted, TARGET_HZ)
-    image = interpolate(chosen.frequency, chosen.image, TARGET_HZ)
     edges = [one for one, item in responses.items() if centres[one] in (item.frequency[0], item.frequency[-1])]
-    return Result(code, centres[code], 10 * math.log10(wanted / image), centres[MID_CODE], centres, sorted(edges))
+    return Result(code, centres[code], rejection_db(responses[code]), centres[MID_CODE], centres, sorted(edges))
 
 
-def read_response(folder, code):
-    """The two tables that the control block writes for one code."""
+# TABLES
+# Each code and input sequence writes its tables at two places: the IP's outputs (the whole
+# baseband) and the first stage's outputs, ahead of the second-order stage.
+OUTPUT, FIRST = "", "_first"
+NODES = {OUTPUT: "out", FIRST: "first"}
+
+
+def sequence_word(sequence):
+    return "wanted" if sequence == WANTED else "image"
+
+
+def table_name(code, sequence, place=OUTPUT):
+    return f"trim_code{code}_{sequence_word(sequence)}{place}.txt"
+
+
+def transimpedance_name(code, sequence, place=OUTPUT):
+    return f"trim_code{code}_{sequence_word(sequence)}{place}_zt.txt"
+
+
+def first_transimpedance_name(code, sequence):
+    """The transimpedance table read at the first stage's outputs."""
+    return transimpedance_name(code, sequence, FIRST)
+
+
+def phasor_name(code, sequence, place=OUTPUT):
+    return f"trim_code{code}_{sequence_word(sequence)}{place}_iq.txt"
+
+
+def first_phasor_name(code, sequence):
+    """The phasor table read at the first stage's outputs, the second-order stage's inputs."""
+    return phasor_name(code, sequence, FIRST)
+
+
+def read_response(folder, code, place=OUTPUT):
+    """The two power tables that the control block writes for one code at one place."""
     tables = {}
-    for sequence, name in ((WANTED, "wanted"), (IMAGE, "image")):
-        rows = spice.read_table(Path(folder) / table_name(code, sequence), 2)
-        tables[name] = rows
+    for sequence in (WANTED, IMAGE):
+        tables[sequence_word(sequence)] = spice.read_table(Path(folder) / table_name(code, sequence, place), 2)
     frequency = [row[0] for row in tables["wanted"]]
     if frequency != [row[0] for row in tables["image"]]:
         raise spice.DataError(f"code {code}: the wanted and image sweeps differ in frequency")
@@ -88,38 +123,35 @@ def read_response(folder, code):
     return Response(frequency, [row[1] for row in tables["wanted"]], [row[1] for row in tables["image"]])
 
 
-def table_name(code, sequence):
-    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}.txt"
-
-
 def search_commands():
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
         bits = [(code >> bit) & 1 for bit in range(3)]
         for sequence in (WANTED, IMAGE):
             lines += [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}",
-                      f"alterparam seq={sequence}", "reset", SWEEP,
-                      "let power = mag(v(out_ip) - v(out_in))^2 + mag(v(out_qp) - v(out_qn))^2",
-                      f"wrdata {table_name(code, sequence)} power",
-                      *transimpedance_table(transimpedance_name(code, sequence)),
-                      *phasor_table(phasor_name(code, sequence)), "destroy all"]
+                      f"alterparam seq={sequence}", "reset", SWEEP]
+            for place, node in NODES.items():
+                lines += [f"let vi = v({node}_ip) - v({node}_in)", f"let vq = v({node}_qp) - v({node}_qn)",
+                          "let power = mag(vi)^2 + mag(vq)^2",
+                          f"wrdata {table_name(code, sequence, place)} power",
+                          *transimpedance_table(transimpedance_name(code, sequence, place)),
+                          *phasor_table(phasor_name(code, sequence, place))]
+            lines.append("destroy all")
     return lines
 
 
-def phasor_name(code, sequence):
-    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_iq.txt"
-
-
 def phasor_table(name):
-    """Control lines that write the differential I and Q output phasors (real, imaginary each)."""
-    return ["let vi = v(out_ip) - v(out_in)", "let vq = v(out_qp) - v(out_qn)",
-            "let vi_re = real(vi)", "let vi_im = imag(vi)", "let vq_re = real(vq)", "let vq_im = imag(vq)",
+    """Control lines that write the differential I and Q phasors vi and vq (real, imaginary each)."""
+    return ["let vi_re = real(vi)", "let vi_im = imag(vi)", "let vq_re = real(vq)", "let vq_im = imag(vq)",
             f"wrdata {name} vi_re vi_im vq_re vq_im"]
 
 
-def first_phasor_name(code, sequence):
-    """The same phasors read at the first stage's outputs, ahead of the second-order stage."""
-    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_first_iq.txt"
+def transimpedance_table(name):
+    """Control lines that write vi / i_d,I (real, imaginary) and |i_d| per unit source current."""
+    return ["let zt = vi / ((i(vinput_ip) - i(vinput_in)) / 2)",
+            "let zt_re = real(zt)", "let zt_im = imag(zt)",
+            "let share = mag((i(vinput_ip) - i(vinput_in)) / 2)",
+            f"wrdata {name} zt_re zt_im share"]
 
 
 def read_phasors(folder, name):
@@ -131,31 +163,31 @@ def read_phasors(folder, name):
     return frequency, [complex(row[1], row[2]) for row in rows], [complex(row[3], row[4]) for row in rows]
 
 
-def imbalance_db(folder, code, at=TARGET_HZ):
-    """I over Q output amplitude in dB under the wanted drive, at one frequency."""
-    frequency, in_phase, quadrature = read_phasors(folder, phasor_name(code, WANTED))
+def magnitude_at(folder, name, part, at=TARGET_HZ):
+    """|part(I, Q)| of a phasor table at one frequency."""
+    frequency, in_phase, quadrature = read_phasors(folder, name)
     try:
-        return 20 * math.log10(interpolate(frequency, [abs(value) for value in in_phase], at)
-                               / interpolate(frequency, [abs(value) for value in quadrature], at))
+        return interpolate(frequency, [abs(part(i, q)) for i, q in zip(in_phase, quadrature)], at)
     except spice.DataError as error:
-        raise spice.DataError(f"{phasor_name(code, WANTED)}: {error}") from None
+        raise spice.DataError(f"{name}: {error}") from None
 
 
-def transimpedance_name(code, sequence):
-    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_zt.txt"
+def imbalance_db(folder, code, place=FIRST, at=TARGET_HZ):
+    """I over Q output amplitude in dB under the wanted drive, at one frequency."""
+    name = phasor_name(code, WANTED, place)
+    return 20 * math.log10(magnitude_at(folder, name, lambda i, q: i, at) / magnitude_at(folder, name, lambda i, q: q, at))
 
 
-def first_transimpedance_name(code, sequence):
-    """The same table read at the first stage's outputs, ahead of the second-order stage."""
-    return f"trim_code{code}_{'wanted' if sequence == WANTED else 'image'}_first_zt.txt"
+def leak_db(folder, code, at=TARGET_HZ):
+    """The wanted sequence at the outputs under the wanted drive over that under the image drive, in dB.
 
-
-def transimpedance_table(name):
-    """Control lines that write v_I / i_d,I (real, imaginary) and |i_d| per unit source current."""
-    return ["let zt = (v(out_ip) - v(out_in)) / ((i(vinput_ip) - i(vinput_in)) / 2)",
-            "let zt_re = real(zt)", "let zt_im = imag(zt)",
-            "let share = mag((i(vinput_ip) - i(vinput_in)) / 2)",
-            f"wrdata {name} zt_re zt_im share"]
+    With phasors V_I and V_Q, v_I - j v_Q holds (V_I - j V_Q) / 2 at +f: an ideal image drive leaves
+    none of it, and I/Q mismatch lets the image into the wanted channel.
+    """
+    def wanted(i, q):
+        return (i - 1j * q) / 2
+    return 20 * math.log10(magnitude_at(folder, phasor_name(code, WANTED), wanted, at)
+                           / magnitude_at(folder, phasor_name(code, IMAGE), wanted, at))
 
 
 def run_search(template, folder, prelude=()):
@@ -195,7 +227,11 @@ def main(arguments):
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
         crf_ff, result, _ = trimmed(arguments[0], folder)
+        first = read_response(folder, result.code, FIRST)
+        first_centre = centre(first.frequency, first.wanted)
+        first_rejection = rejection_db(first)
         imbalance = imbalance_db(folder, result.code)
+        leak = leak_db(folder, result.code)
     except (spice.DataError, spice.SimulationError) as error:
         raise SystemExit(f"trim: {error}") from None
     print(f"crf_ff = {crf_ff:.4f}")
@@ -206,6 +242,10 @@ def main(arguments):
     print(f"fc_mhz = {result.centre_hz / 1e6:.4f}")
     print(f"fc_untrimmed_mhz = {result.untrimmed_hz / 1e6:.4f}")
     print(f"ir_db = {result.rejection_db:.3f}")
+    print(f"first_fc_mhz = {first_centre / 1e6:.4f}")
+    print(f"first_ir_db = {first_rejection:.3f}")
+    print(f"stage_ir_db = {result.rejection_db - first_rejection:.3f}")
+    print(f"image_leak_db = {leak:.3f}")
     print(f"iq_imbalance_signed_db = {imbalance:.3f}")
     print(f"iq_imbalance_db = {abs(imbalance):.3f}")
 

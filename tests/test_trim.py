@@ -118,9 +118,16 @@ def test_transimpedance_missing_garbled_or_short_table_fails(tmp_path):
 
 
 # I/Q AMPLITUDE IMBALANCE
-def write_phasors(folder, code, rows, sequence=trim.WANTED):
+def write_phasors(folder, code, rows, sequence=trim.WANTED, place=trim.FIRST):
     lines = [" frequency vi_re vi_im vq_re vq_im"] + [" ".join(str(value) for value in row) for row in rows]
-    (folder / trim.phasor_name(code, sequence)).write_text("\n".join(lines) + "\n")
+    (folder / trim.phasor_name(code, sequence, place)).write_text("\n".join(lines) + "\n")
+
+
+def test_imbalance_reads_the_first_stage(tmp_path):
+    # Balanced at the first stage, 6 dB apart at the outputs: the first stage's figure is read.
+    write_phasors(tmp_path, 4, [(1e6, 1, 0, 0, 1), (4e6, 1, 0, 0, 1)])
+    write_phasors(tmp_path, 4, [(1e6, 2, 0, 0, 1), (4e6, 2, 0, 0, 1)], place=trim.OUTPUT)
+    assert trim.imbalance_db(tmp_path, 4) == pytest.approx(0, abs=1e-9)
 
 
 def test_imbalance_of_a_known_pair(tmp_path):
@@ -147,3 +154,30 @@ def test_imbalance_missing_or_garbled_table_fails(tmp_path):
     write_phasors(tmp_path, 4, [(1e6, 1, 0, 1), (4e6, 1, 0, 1)])
     with pytest.raises(spice.DataError, match="columns"):
         trim.imbalance_db(tmp_path, 4)
+
+
+# WANTED-SEQUENCE LEAK
+def test_leak_of_a_known_imbalance(tmp_path):
+    # Wanted drive: V_I = 1, V_Q = j, so (V_I - j V_Q) / 2 = 1. Image drive: V_I = 1, V_Q = -0.9 j,
+    # so (1 - 0.9) / 2 = 0.05 stays in the wanted sequence: 20 log10(1 / 0.05) = 26.021 dB.
+    write_phasors(tmp_path, 2, [(1e6, 1, 0, 0, 1), (4e6, 1, 0, 0, 1)], place=trim.OUTPUT)
+    write_phasors(tmp_path, 2, [(1e6, 1, 0, 0, -0.9), (4e6, 1, 0, 0, -0.9)], trim.IMAGE, trim.OUTPUT)
+    assert trim.leak_db(tmp_path, 2) == pytest.approx(26.021, abs=1e-3)
+    # A balanced image drive (V_Q = -j V_I) leaves nothing, so the leak has no finite figure.
+    write_phasors(tmp_path, 2, [(1e6, 1, 0, 0, -1), (4e6, 1, 0, 0, -1)], trim.IMAGE, trim.OUTPUT)
+    with pytest.raises(spice.DataError, match="not positive"):
+        trim.leak_db(tmp_path, 2)
+
+
+def test_leak_missing_table_fails(tmp_path):
+    write_phasors(tmp_path, 2, [(1e6, 1, 0, 0, 1), (4e6, 1, 0, 0, 1)], place=trim.OUTPUT)
+    with pytest.raises(spice.DataError, match="missing"):
+        trim.leak_db(tmp_path, 2)
+
+
+def test_search_writes_both_places():
+    lines = trim.search_commands()
+    for name in (trim.table_name(3, trim.IMAGE, trim.FIRST), trim.first_transimpedance_name(3, trim.IMAGE),
+                 trim.first_phasor_name(3, trim.WANTED), trim.phasor_name(3, trim.WANTED), trim.table_name(3, trim.IMAGE)):
+        assert any(line.startswith("wrdata") and line.split()[1] == name for line in lines)
+    assert "let vi = v(first_ip) - v(first_in)" in lines and "let vi = v(out_ip) - v(out_in)" in lines
