@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout
 
-.PHONY: all netlists chain test signoff clean layout layout-plot extract crossings model records plots budget
+.PHONY: all netlists chain test signoff clean layout layout-plot extract crossings model records plots budget compression
 all: netlists layout extract model
 
 netlists: $(NETLISTS)
@@ -96,6 +96,15 @@ ifeq ($(CHAIN),)
 	  > $(CHAIN_RUN).log 2>&1; echo "chain: signoff sim exit $$?"
 endif
 	python3 -m hayrick.budget report $(BUDGET_OUT)/$(CORNER)/spec/budget/$(CORNER) $(CHAIN_RUN)/spec/chain/$(CORNER)
+
+# IN-BAND COMPRESSION
+# The chain's conversion at the 20 MHz test IF against the source level, and the 1 dB point of the
+# baseband with the second-order stage at 2 MHz, at tt (outside CI). signoff sim exits 1 while a
+# row misses, so its status is printed and the figures are read from its output.
+compression: netlists layout extract
+	@mkdir -p build/compression
+	signoff sim compression/compression.toml compression --corner tt --samples 0 --out build/compression \
+	  > build/compression.log 2>&1; echo "signoff sim exit $$?"; cat build/compression.log
 
 chain: netlists layout extract
 	signoff sim signoff/hayrick_front.toml chain --corner tt

@@ -37,6 +37,7 @@ xloads out_ip out_in out_qp out_qn vss if_loads
 
 .save i(vmon_ip) i(vmon_in) i(vmon_qp) i(vmon_qn) i(vvdd) v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 .save v(xmixer.g0) v(xmixer.g90) v(xmixer.g180) v(xmixer.g270) v(xmixer.rfnode)
+.save v(first_ip) v(first_in)
 
 .control
 * Whole chain from the operating point, read over one IF period from 60 ns

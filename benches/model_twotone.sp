@@ -1,4 +1,4 @@
-* hayrick-front model parameters at IF: baseband third-order product from two out-of-band tones on I
+* hayrick-front model parameters at IF: first stage's third-order product from two out-of-band tones on I
 .include benches/sources.spice
 .param b0=0 b1=0 b2=1
 .param tone=20u
@@ -7,9 +7,11 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* BASEBAND
-xdut in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias vdd vss baseband
+* BASEBAND, LOADED BY THE SECOND-ORDER STAGE
+xdut in_ip in_in in_qp in_qn first_ip first_in first_qp first_qn t0 t1 t2 ibias vdd vss baseband
+xstage first_ip first_in first_qp first_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias_stage vdd vss complex_biquad
 iib ibias 0 30u
+iib_stage ibias_stage 0 10u
 xtrim t0 t1 t2 trim_pins b0={b0} b1={b1} b2={b2} high={vdd}
 xloads out_ip out_in out_qp out_qn vss if_loads
 
@@ -26,7 +28,7 @@ vinput_in source_in in_in 0
 
 .control
 ac lin 1 2meg 2meg
-let zii = (v(out_ip) - v(out_in)) / ((i(vinput_ip) - i(vinput_in)) / 2)
+let zii = (v(first_ip) - v(first_in)) / ((i(vinput_ip) - i(vinput_in)) / 2)
 let zii_re = real(zii)
 let zii_im = imag(zii)
 echo "zii_re = $&zii_re"
@@ -36,7 +38,7 @@ destroy all
 * The window holds one period of the 2 MHz product and whole periods of both tones.
 tran 0.2n 1.5u 0 0.2n
 let id = (i(vinput_ip) - i(vinput_in)) / 2
-let vi = v(out_ip) - v(out_in)
+let vi = v(first_ip) - v(first_in)
 let c = vi * cos(2 * pi * 2e6 * time)
 let s = vi * sin(2 * pi * 2e6 * time)
 meas tran cv integ c from=1u to=1.5u
