@@ -44,7 +44,7 @@ doc/baseband_layout.png: $(LAYOUT)/baseband.gds layout/plot.py
 	python3 layout/plot.py $< $@
 
 # MODEL
-MODEL_SOURCES := $(addprefix model/,lnta.sv mixer.sv tia.sv complex_load.sv receiver.sv receiver_bench.sv)
+MODEL_SOURCES := $(addprefix model/,lnta.sv mixer.sv tia.sv complex_load.sv complex_biquad.sv receiver.sv receiver_bench.sv)
 MODEL := build/model
 
 model: $(MODEL)/icarus/receiver_bench.vvp $(MODEL)/verilator/receiver_bench

@@ -168,7 +168,7 @@ def ir_record(path):
             values = [float(word) for word in text.split()]
         except ValueError:
             values = []
-        if len(values) != 5 or not all(map(math.isfinite, values)) or values[0] != int(values[0]):
+        if len(values) != 6 or not all(map(math.isfinite, values)) or values[0] != int(values[0]):
             raise PlotError(f"{path}:{number}: cannot read '{text}'")
         rows.append(values)
     if len(trimmed) != 1:

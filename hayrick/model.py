@@ -1,3 +1,4 @@
+import cmath
 import math
 import sys
 from dataclasses import dataclass
@@ -10,6 +11,7 @@ SOURCE_OHM = 50.0
 WANTED_HZ = 2e6
 FLAT_HZ = 1e12
 FIT_BAND_HZ = (1e6, 3e6)
+FAR_POLE_HZ = 100e6
 
 
 @dataclass
@@ -17,6 +19,15 @@ class Pole:
     centre_hz: float
     half_bandwidth_hz: float
     zt_ohm: float
+
+
+@dataclass
+class Stage:
+    pole1_centre_hz: float
+    pole1_half_bandwidth_hz: float
+    pole2_centre_hz: float
+    pole2_half_bandwidth_hz: float
+    gain: complex
 
 
 # COMPLEX POLE PER CODE
@@ -46,21 +57,124 @@ def fit_pole(points):
     return Pole(centre, half_bandwidth, abs(1j / (slope * half_bandwidth)))
 
 
+def in_band(frequency):
+    return FIT_BAND_HZ[0] * (1 - 1e-9) <= frequency <= FIT_BAND_HZ[1] * (1 + 1e-9)
+
+
 def read_pole(folder, code):
-    """(f, H(f)) of one code from the trim search's tables, 1 to 3 MHz: the wanted sequence gives
-    H(+f); the image gives H(-f), conjugated.
+    """(f, H(f)) of one code's first stage from the trim search's tables at its outputs, 1 to 3 MHz:
+    the wanted sequence gives H(+f); the image gives H(-f), conjugated.
 
     With Q leading I the complex input i_I - j i_Q turns at +f, and with Q lagging at -f, where
     the I output's phasor is the conjugate of H(-f).
     """
     points = []
     for sequence in (trim.WANTED, trim.IMAGE):
-        for frequency, real, imaginary, _ in spice.read_table(Path(folder) / trim.transimpedance_name(code, sequence), 4):
-            if not FIT_BAND_HZ[0] * (1 - 1e-9) <= frequency <= FIT_BAND_HZ[1] * (1 + 1e-9):
+        for frequency, real, imaginary, _ in spice.read_table(Path(folder) / trim.first_transimpedance_name(code, sequence), 4):
+            if not in_band(frequency):
                 continue
             value = complex(real, imaginary)
             points.append((frequency, value) if sequence == trim.WANTED else (-frequency, value.conjugate()))
     return points
+
+
+# SECOND-ORDER STAGE PER CODE
+def solve(matrix, vector):
+    """x of matrix x = vector by Gaussian elimination with partial pivoting; vector may be complex."""
+    size = len(vector)
+    rows = [list(matrix[index]) + [vector[index]] for index in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise spice.DataError("the points do not fix the fit")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            share = rows[row][column] / rows[column][column]
+            rows[row] = [value - share * lead for value, lead in zip(rows[row], rows[column])]
+    result = [0] * size
+    for row in reversed(range(size)):
+        known = sum(rows[row][column] * result[column] for column in range(row + 1, size))
+        result[row] = (rows[row][size] - known) / rows[row][row]
+    return result
+
+
+def fit_stage(points):
+    """Two complex poles H(f) = K / ((1 + j (f - f1) / B1)(1 + j (f - f2) / B2)) through (f, H) points.
+
+    1/H = a + b f + c f^2 is linear in a, b and c, fitted by least squares with f in MHz. Its roots
+    are f_k + j B_k, and c = -1 / (K B1 B2). Pole 1 is the one of lower centre.
+    """
+    if len(points) < 4:
+        raise spice.DataError(f"{len(points)} points cannot fix two complex poles")
+    if any(value == 0 for _, value in points):
+        raise spice.DataError("a response of zero has no poles")
+    if len({frequency for frequency, _ in points}) < 3:
+        raise spice.DataError("the points hold fewer than three frequencies")
+    scaled = [(frequency / 1e6, 1 / value) for frequency, value in points]
+    matrix = [[sum(x ** (row + column) for x, _ in scaled) for column in range(3)] for row in range(3)]
+    a, b, c = solve(matrix, [sum(x ** row * inverse for x, inverse in scaled) for row in range(3)])
+    if c == 0:
+        raise spice.DataError("the response is not second order")
+    root = cmath.sqrt(b * b - 4 * a * c)
+    poles = sorted(((-b + sign * root) / (2 * c) for sign in (1, -1)), key=lambda pole: (pole.real, pole.imag))
+    for pole in poles:
+        if abs(pole) * 1e6 > FAR_POLE_HZ:
+            raise spice.DataError(f"a fitted pole lies at {pole.real:.4g} + j {pole.imag:.4g} MHz, far beyond the sweep, "
+                                  "so the response is not second order")
+        if pole.imag <= 0:
+            raise spice.DataError(f"the fitted pole at {pole.real:.4g} MHz has a half bandwidth of "
+                                  f"{pole.imag * 1e6:g} Hz, so it is not stable")
+    gain = -1 / (c * poles[0].imag * poles[1].imag)
+    return Stage(poles[0].real * 1e6, poles[0].imag * 1e6, poles[1].real * 1e6, poles[1].imag * 1e6, gain)
+
+
+def read_stage(folder, code):
+    """(f, H2(f)) of one code's second-order stage, 1 to 3 MHz, from the phasors at its inputs and outputs.
+
+    The wanted drive gives H2(+f) and the image drive the conjugate of H2(-f). Each is the ratio of
+    one sequence's part of y = v_I - j v_Q at the outputs and at the inputs, (I - jQ) / 2 for the
+    wanted and, conjugated, (I + jQ) / 2 for the image. That leaves out what the first stage lets
+    through of the other sequence, which v_I alone would not.
+    """
+    points = []
+    for sequence in (trim.WANTED, trim.IMAGE):
+        inputs, outputs = trim.first_phasor_name(code, sequence), trim.phasor_name(code, sequence)
+        frequency, first_i, first_q = trim.read_phasors(folder, inputs)
+        output_frequency, output_i, output_q = trim.read_phasors(folder, outputs)
+        if len(frequency) != len(output_frequency) or not all(
+                math.isclose(one, other, rel_tol=1e-9) for one, other in zip(frequency, output_frequency)):
+            raise spice.DataError(f"{inputs} and {outputs} differ in frequency")
+        turn = -1j if sequence == trim.WANTED else 1j
+        for point, (at, in_i, in_q, out_i, out_q) in enumerate(zip(frequency, first_i, first_q, output_i, output_q)):
+            if not in_band(at):
+                continue
+            drive = in_i + turn * in_q
+            if drive == 0:
+                raise spice.DataError(f"{inputs}: no signal at the stage's inputs at {at:g} Hz")
+            value = (out_i + turn * out_q) / drive
+            points.append((at, value) if sequence == trim.WANTED else (-at, value.conjugate()))
+    return points
+
+
+def baseband_parameters(folder):
+    """Model parameters of both stages of every code from the trim search's tables."""
+    parameters = {}
+    for code in trim.CODES:
+        try:
+            pole = fit_pole(read_pole(folder, code))
+            stage = fit_stage(read_stage(folder, code))
+        except spice.DataError as error:
+            raise spice.DataError(f"code {code}: {error}") from None
+        parameters[f"load_centre_hz_{code}"] = pole.centre_hz
+        parameters[f"load_half_bandwidth_hz_{code}"] = pole.half_bandwidth_hz
+        parameters[f"load_zt_ohm_{code}"] = pole.zt_ohm
+        parameters[f"stage_pole1_centre_hz_{code}"] = stage.pole1_centre_hz
+        parameters[f"stage_pole1_half_bandwidth_hz_{code}"] = stage.pole1_half_bandwidth_hz
+        parameters[f"stage_pole2_centre_hz_{code}"] = stage.pole2_centre_hz
+        parameters[f"stage_pole2_half_bandwidth_hz_{code}"] = stage.pole2_half_bandwidth_hz
+        parameters[f"stage_gain_re_{code}"] = stage.gain.real
+        parameters[f"stage_gain_im_{code}"] = stage.gain.imag
+    return parameters
 
 
 def read_share(folder, code):
@@ -200,9 +314,70 @@ def write_parameters(path, values):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# TOTAL IMAGE REJECTION
+# Parameters that the short bench does not measure. The model is linear with them and both
+# sequences meet the same LNTA and mixer, so they scale the gain and leave the image rejection.
+PLACEHOLDERS = {
+    "lnta_gm_s": 1.0,
+    "lnta_half_bandwidth_hz": FLAT_HZ,
+    "lnta_g3": 0.0,
+    "lnta_noise_v2hz": 0.0,
+    "mixer_conversion": 1.0,
+    "mixer_if_share": 1.0,
+    "tia_c3": 0.0,
+    "baseband_noise_a2hz": 0.0,
+}
+
+
+def image_parameters(folder, code, kelvin):
+    """Parameters of the image-rejection run: both stages from the search's tables, the code, the
+    temperature and PLACEHOLDERS for the rest."""
+    return {**PLACEHOLDERS, "code": code, "temperature_k": kelvin, **baseband_parameters(folder)}
+
+
+def describe(parameters, code):
+    """The fitted stages of one code (centre and half bandwidth in MHz), for the log."""
+    def mhz(name):
+        return f"{parameters[f'{name}_{code}'] / 1e6:.4f}"
+
+    gain = complex(parameters[f"stage_gain_re_{code}"], parameters[f"stage_gain_im_{code}"])
+    return (f"code {code}: first stage pole {mhz('load_centre_hz')} {mhz('load_half_bandwidth_hz')}, "
+            f"zt {parameters[f'load_zt_ohm_{code}'] / 1e3:.1f} kohm; stage poles "
+            f"{mhz('stage_pole1_centre_hz')} {mhz('stage_pole1_half_bandwidth_hz')} and "
+            f"{mhz('stage_pole2_centre_hz')} {mhz('stage_pole2_half_bandwidth_hz')}, "
+            f"gain {abs(gain):.4f} at {math.degrees(cmath.phase(gain)):.1f} deg")
+
+
+def total(arguments):
+    if len(arguments) != 1:
+        raise SystemExit("usage: python3 -m hayrick.model total TRIM")
+    folder = spice.environment_path("SIGNOFF_DIR")
+    try:
+        kelvin = spice.corner_kelvin()
+        crf_ff, result, _ = trim.trimmed(arguments[0], folder)
+        parameters = image_parameters(folder, result.code, kelvin)
+        write_parameters(Path(folder) / "model.params", parameters)
+        modelled = rtl.run_both(Path(folder) / "model.params", "image")
+    except (spice.DataError, spice.SimulationError, rtl.ModelError) as error:
+        raise SystemExit(f"model: {error}") from None
+
+    print(f"crf_ff = {crf_ff:.4f}")
+    for code in trim.CODES:
+        print(describe(parameters, code))
+    print("placeholders, not measured by this bench, which reads only the image rejection: "
+          + ", ".join(f"{name} {value:g}" for name, value in PLACEHOLDERS.items()))
+    print(f"code = {result.code}")
+    print(f"image_rejection_db = {modelled['image_rejection_db']:.3f}")
+    print(f"first_image_rejection_db = {modelled['first_image_rejection_db']:.3f}")
+
+
 def main(arguments):
+    if arguments[:1] == ["total"]:
+        total(arguments[1:])
+        return
     if len(arguments) != 5:
-        raise SystemExit("usage: python3 -m hayrick.model TRIM NOISE MODEL_RF MODEL_TWO_TONE CHAIN")
+        raise SystemExit("usage: python3 -m hayrick.model TRIM NOISE MODEL_RF MODEL_TWO_TONE CHAIN\n"
+                         "       python3 -m hayrick.model total TRIM")
     trim_template, noise_template, rf_template, two_tone_template, chain_template = arguments
     folder = spice.environment_path("SIGNOFF_DIR")
     try:
@@ -211,7 +386,7 @@ def main(arguments):
         raise SystemExit(f"model: {error}") from None
     try:
         crf_ff, result, setting = trim.trimmed(trim_template, folder)
-        poles = {code: fit_pole(read_pole(folder, code)) for code in trim.CODES}
+        stages = baseband_parameters(folder)
         # Where the search found no centre there is no wanted channel to refer a two-tone product
         # or a transistor gain to, so neither run is made and the model's IIP3 and gain error
         # stay unmeasured; the chain's transient is the bench's longest run.
@@ -245,10 +420,7 @@ def main(arguments):
             "code": result.code,
             "temperature_k": kelvin,
         }
-        for code, pole in poles.items():
-            parameters[f"load_centre_hz_{code}"] = pole.centre_hz
-            parameters[f"load_half_bandwidth_hz_{code}"] = pole.half_bandwidth_hz
-            parameters[f"load_zt_ohm_{code}"] = pole.zt_ohm
+        parameters.update(stages)
         write_parameters(Path(folder) / "model.params", parameters)
         modelled = rtl.run_both(Path(folder) / "model.params", "figures")
 
@@ -278,6 +450,7 @@ def main(arguments):
         print(f"no wanted channel: the wanted response of code {result.code} peaks at the search's edge, so "
               "neither the two-tone run nor the chain ran, and gain_error_db and iip3_oob_dbm are not measured")
     print(f"image_rejection_db = {float(modelled['image_rejection_db']):.3f}")
+    print(f"first_image_rejection_db = {float(modelled['first_image_rejection_db']):.3f}")
     if centred:
         print(f"iip3_oob_dbm = {float(modelled['iip3_oob_dbm']):.3f}")
     print("estimate from input-referred densities at the wanted channel")

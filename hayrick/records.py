@@ -4,7 +4,8 @@ from pathlib import Path
 from . import rtl
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-RECORDS = {"ir_sweep": "image-rejection sweep, every code", "two_tone": "two-tone record, tones 100 and 198 MHz from the LO"}
+RECORDS = {"ir_sweep": "image-rejection sweep of every code, the whole baseband and its first stage",
+           "two_tone": "two-tone record, tones 100 and 198 MHz from the LO"}
 
 
 def header(corner, record, source):

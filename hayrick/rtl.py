@@ -5,13 +5,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / f"{name}.sv" for name in ("lnta", "mixer", "tia", "complex_load", "receiver", "receiver_bench")]
+SOURCES = [ROOT / "model" / f"{name}.sv" for name in ("lnta", "mixer", "tia", "complex_load", "complex_biquad", "receiver", "receiver_bench")]
 TOP = "receiver_bench"
 BUILD = ROOT / "build" / "model"
 SIMULATORS = ("icarus", "verilator")
-MODES = ("figures", "ir_sweep", "two_tone")
-FIGURES = ("code", "gain_db", "image_rejection_db", "iip3_tone_dbm", "iip3_oob_dbm", "nf_db")
-COLUMNS = {"ir_sweep": 5, "two_tone": 4}
+MODES = ("figures", "ir_sweep", "two_tone", "image")
+FIGURES = {"figures": ("code", "gain_db", "image_rejection_db", "first_image_rejection_db", "iip3_tone_dbm",
+                       "iip3_oob_dbm", "nf_db"),
+           "image": ("code", "image_rejection_db", "first_image_rejection_db")}
+COLUMNS = {"ir_sweep": 6, "two_tone": 4}
 POINTS = {"ir_sweep": 8 * 15, "two_tone": 11}
 SKIPPED_POINT = "# no point"
 AGREEMENT = 1e-6
@@ -91,7 +93,7 @@ def run(simulator, params, mode="figures", folder=BUILD):
     return result.stdout
 
 
-def parse_figures(text, expected=FIGURES):
+def parse_figures(text, expected=FIGURES["figures"]):
     """Figures printed as `name = value`. A garbled, repeated or missing figure raises."""
     figures = {}
     for line in text.splitlines():
@@ -158,8 +160,8 @@ def agreed_run(params, mode="figures", folder=BUILD):
     """Build when needed, run both simulators, check that they agree; return the parsed result and the text."""
     build_all(folder, force=False)
     texts = {simulator: run(simulator, params, mode, folder) for simulator in SIMULATORS}
-    if mode == "figures":
-        parsed = {simulator: parse_figures(text) for simulator, text in texts.items()}
+    if mode in FIGURES:
+        parsed = {simulator: parse_figures(text, FIGURES[mode]) for simulator, text in texts.items()}
     else:
         parsed = {simulator: parse_rows(text, mode) for simulator, text in texts.items()}
     compare(parsed)

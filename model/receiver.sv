@@ -1,4 +1,4 @@
-// The receiver chains the LNTA, the mixer, both TIAs and the complex load.
+// The receiver chains the LNTA, the mixer, both TIAs, the complex load and the second-order stage.
 `timescale 1ps / 1fs
 
 module receiver (
@@ -15,8 +15,16 @@ module receiver (
   input  real  load_centre_hz [8],
   input  real  load_half_bandwidth_hz [8],
   input  real  load_zt_ohm [8],
+  input  real  stage_pole1_centre_hz [8],
+  input  real  stage_pole1_half_bandwidth_hz [8],
+  input  real  stage_pole2_centre_hz [8],
+  input  real  stage_pole2_half_bandwidth_hz [8],
+  input  real  stage_gain_re [8],
+  input  real  stage_gain_im [8],
   input  real  emf_re,
   input  real  emf_im,
+  output real  first_voltage_i,      // the load's outputs, the stage's inputs
+  output real  first_voltage_q,
   output real  voltage_i,
   output real  voltage_q
 );
@@ -44,6 +52,15 @@ module receiver (
     .clock(clock), .reset(reset), .step_s(step_s), .code(code),
     .centre_hz(load_centre_hz), .half_bandwidth_hz(load_half_bandwidth_hz), .zt_ohm(load_zt_ohm),
     .current_i(tia_i), .current_q(tia_q),
+    .voltage_i(first_voltage_i), .voltage_q(first_voltage_q)
+  );
+
+  complex_biquad stage (
+    .clock(clock), .reset(reset), .step_s(step_s), .code(code),
+    .pole1_centre_hz(stage_pole1_centre_hz), .pole1_half_bandwidth_hz(stage_pole1_half_bandwidth_hz),
+    .pole2_centre_hz(stage_pole2_centre_hz), .pole2_half_bandwidth_hz(stage_pole2_half_bandwidth_hz),
+    .gain_re(stage_gain_re), .gain_im(stage_gain_im),
+    .voltage_in_i(first_voltage_i), .voltage_in_q(first_voltage_q),
     .voltage_i(voltage_i), .voltage_q(voltage_q)
   );
 endmodule

@@ -21,7 +21,8 @@ module receiver_bench;
   localparam real REFERENCE_K = 290.0;
   localparam real SOURCE_OHM = 50.0;
   localparam int SCALAR_COUNT = 10;
-  localparam int PARAMETER_COUNT = SCALAR_COUNT + 3 * 8;
+  localparam int PER_CODE_COUNT = 9;
+  localparam int PARAMETER_COUNT = SCALAR_COUNT + PER_CODE_COUNT * 8;
   localparam int TOKEN_LIMIT = 1000;
 
   // MODEL PARAMETERS
@@ -30,6 +31,12 @@ module receiver_bench;
   real load_centre_hz [8];
   real load_half_bandwidth_hz [8];
   real load_zt_ohm [8];
+  real stage_pole1_centre_hz [8];
+  real stage_pole1_half_bandwidth_hz [8];
+  real stage_pole2_centre_hz [8];
+  real stage_pole2_half_bandwidth_hz [8];
+  real stage_gain_re [8];
+  real stage_gain_im [8];
   int trimmed_code;
 
   // RECEIVER
@@ -38,6 +45,7 @@ module receiver_bench;
   int code = 0;
   real emf_re = 0.0;
   real emf_im = 0.0;
+  real first_voltage_i, first_voltage_q;
   real voltage_i, voltage_q;
   real time_step_s = step_s;
 
@@ -47,7 +55,11 @@ module receiver_bench;
     .mixer_conversion(mixer_conversion), .mixer_if_share(mixer_if_share), .tia_c3(tia_c3),
     .load_centre_hz(load_centre_hz), .load_half_bandwidth_hz(load_half_bandwidth_hz),
     .load_zt_ohm(load_zt_ohm),
+    .stage_pole1_centre_hz(stage_pole1_centre_hz), .stage_pole1_half_bandwidth_hz(stage_pole1_half_bandwidth_hz),
+    .stage_pole2_centre_hz(stage_pole2_centre_hz), .stage_pole2_half_bandwidth_hz(stage_pole2_half_bandwidth_hz),
+    .stage_gain_re(stage_gain_re), .stage_gain_im(stage_gain_im),
     .emf_re(emf_re), .emf_im(emf_im),
+    .first_voltage_i(first_voltage_i), .first_voltage_q(first_voltage_q),
     .voltage_i(voltage_i), .voltage_q(voltage_q)
   );
 
@@ -58,13 +70,19 @@ module receiver_bench;
   real code_value;
 
   // Kept out of line because Verilator unrolls the naming loop and would copy the whole case
-  // into each of its 33 passes.
+  // into each of its 82 passes.
   function automatic string parameter_name(int index);
     /* verilator no_inline_task */
-    string loads [3];
-    loads[0] = "load_centre_hz_";
-    loads[1] = "load_half_bandwidth_hz_";
-    loads[2] = "load_zt_ohm_";
+    string per_code [PER_CODE_COUNT];
+    per_code[0] = "load_centre_hz_";
+    per_code[1] = "load_half_bandwidth_hz_";
+    per_code[2] = "load_zt_ohm_";
+    per_code[3] = "stage_pole1_centre_hz_";
+    per_code[4] = "stage_pole1_half_bandwidth_hz_";
+    per_code[5] = "stage_pole2_centre_hz_";
+    per_code[6] = "stage_pole2_half_bandwidth_hz_";
+    per_code[7] = "stage_gain_re_";
+    per_code[8] = "stage_gain_im_";
     case (index)
       0: return "lnta_gm_s";
       1: return "lnta_half_bandwidth_hz";
@@ -76,13 +94,14 @@ module receiver_bench;
       7: return "code";
       8: return "temperature_k";
       9: return "mixer_if_share";
-      default: return $sformatf("%s%0d", loads[(index - SCALAR_COUNT) % 3], (index - SCALAR_COUNT) / 3);
+      default: return $sformatf("%s%0d", per_code[(index - SCALAR_COUNT) % PER_CODE_COUNT],
+                                (index - SCALAR_COUNT) / PER_CODE_COUNT);
     endcase
   endfunction
 
   task automatic keep(int index, real value);
     int k;
-    k = (index - SCALAR_COUNT) / 3;
+    k = (index - SCALAR_COUNT) / PER_CODE_COUNT;
     case (index)
       0: lnta_gm_s = value;
       1: lnta_half_bandwidth_hz = value;
@@ -95,10 +114,16 @@ module receiver_bench;
       8: temperature_k = value;
       9: mixer_if_share = value;
       default:
-        case ((index - SCALAR_COUNT) % 3)
+        case ((index - SCALAR_COUNT) % PER_CODE_COUNT)
           0: load_centre_hz[k] = value;
           1: load_half_bandwidth_hz[k] = value;
-          default: load_zt_ohm[k] = value;
+          2: load_zt_ohm[k] = value;
+          3: stage_pole1_centre_hz[k] = value;
+          4: stage_pole1_half_bandwidth_hz[k] = value;
+          5: stage_pole2_centre_hz[k] = value;
+          6: stage_pole2_half_bandwidth_hz[k] = value;
+          7: stage_gain_re[k] = value;
+          default: stage_gain_im[k] = value;
         endcase
     endcase
   endtask
@@ -184,9 +209,14 @@ module receiver_bench;
       $fatal(1, "%s: mixer_if_share must lie in (0, 1]", path);
     if (lnta_noise_v2hz < 0.0 || baseband_noise_a2hz < 0.0) $fatal(1, "%s: a noise density is negative", path);
     // A negative centre is a pole that turns the other way, which passes the image channel.
-    for (int k = 0; k < 8; k++)
+    for (int k = 0; k < 8; k++) begin
       if (load_half_bandwidth_hz[k] <= 0.0 || load_zt_ohm[k] <= 0.0)
         $fatal(1, "%s: the load of code %0d must have a positive half bandwidth and zt", path, k);
+      if (stage_pole1_half_bandwidth_hz[k] <= 0.0 || stage_pole2_half_bandwidth_hz[k] <= 0.0)
+        $fatal(1, "%s: the stage of code %0d must have positive half bandwidths", path, k);
+      if (stage_gain_re[k] == 0.0 && stage_gain_im[k] == 0.0)
+        $fatal(1, "%s: the stage of code %0d has no gain", path, k);
+    end
   endtask
 
   // UNITS
@@ -215,13 +245,15 @@ module receiver_bench;
 
   // Sets the step and the settling time, which covers the slowest pole of every code.
   task automatic use_step(real new_step_s);
-    real slowest_s;
+    real narrowest_hz;
     time_step_s = new_step_s;
-    slowest_s = 1.0 / (2.0 * PI * lnta_half_bandwidth_hz);
-    for (int k = 0; k < 8; k++)
-      if (1.0 / (2.0 * PI * load_half_bandwidth_hz[k]) > slowest_s)
-        slowest_s = 1.0 / (2.0 * PI * load_half_bandwidth_hz[k]);
-    settle_steps = $rtoi($ceil(settle_time_constants * slowest_s / time_step_s));
+    narrowest_hz = lnta_half_bandwidth_hz;
+    for (int k = 0; k < 8; k++) begin
+      if (load_half_bandwidth_hz[k] < narrowest_hz) narrowest_hz = load_half_bandwidth_hz[k];
+      if (stage_pole1_half_bandwidth_hz[k] < narrowest_hz) narrowest_hz = stage_pole1_half_bandwidth_hz[k];
+      if (stage_pole2_half_bandwidth_hz[k] < narrowest_hz) narrowest_hz = stage_pole2_half_bandwidth_hz[k];
+    end
+    settle_steps = $rtoi($ceil(settle_time_constants / (2.0 * PI * narrowest_hz) / time_step_s));
   endtask
 
   task automatic advance;
@@ -231,12 +263,15 @@ module receiver_bench;
 
   // TONE RUN
   // Two EMF tones at offsets first_hz and second_hz from the LO, from a reset state. After the
-  // settling time a single-bin DFT at bin_hz gives the squared amplitude of each output.
+  // settling time a single-bin DFT at bin_hz gives the squared amplitude of each output, at the
+  // IP's outputs and at the first stage's.
   task automatic measure(input real first_hz, input real first_amplitude, input real second_hz,
                          input real second_amplitude, input real bin_hz, input int window_steps,
-                         output real power_i, output real power_q);
+                         output real power_i, output real power_q,
+                         output real first_power_i, output real first_power_q);
     real time_s, angle;
     real sum_i_re, sum_i_im, sum_q_re, sum_q_im;
+    real first_i_re, first_i_im, first_q_re, first_q_im;
 
     check_whole_periods(first_hz, window_steps);
     check_whole_periods(second_hz, window_steps);
@@ -250,6 +285,10 @@ module receiver_bench;
     sum_i_im = 0.0;
     sum_q_re = 0.0;
     sum_q_im = 0.0;
+    first_i_re = 0.0;
+    first_i_im = 0.0;
+    first_q_re = 0.0;
+    first_q_im = 0.0;
 
     for (int n = 0; n < settle_steps + window_steps; n++) begin
       time_s = n * time_step_s;
@@ -264,28 +303,38 @@ module receiver_bench;
         sum_i_im = sum_i_im - voltage_i * $sin(angle);
         sum_q_re = sum_q_re + voltage_q * $cos(angle);
         sum_q_im = sum_q_im - voltage_q * $sin(angle);
+        first_i_re = first_i_re + first_voltage_i * $cos(angle);
+        first_i_im = first_i_im - first_voltage_i * $sin(angle);
+        first_q_re = first_q_re + first_voltage_q * $cos(angle);
+        first_q_im = first_q_im - first_voltage_q * $sin(angle);
       end
     end
 
     power_i = (sum_i_re * sum_i_re + sum_i_im * sum_i_im) * (2.0 / window_steps) ** 2;
     power_q = (sum_q_re * sum_q_re + sum_q_im * sum_q_im) * (2.0 / window_steps) ** 2;
+    first_power_i = (first_i_re * first_i_re + first_i_im * first_i_im) * (2.0 / window_steps) ** 2;
+    first_power_q = (first_q_re * first_q_re + first_q_im * first_q_im) * (2.0 / window_steps) ** 2;
   endtask
 
-  // I and Q output power per squared EMF amplitude, for a small tone at offset_hz.
-  task automatic small_signal(input real offset_hz, input int window_steps, output real gain_i, output real gain_q);
-    real amplitude, power_i, power_q;
+  // I and Q output power per squared EMF amplitude, for a small tone at offset_hz; first_gain
+  // is I plus Q at the first stage's outputs.
+  task automatic small_signal(input real offset_hz, input int window_steps, output real gain_i, output real gain_q,
+                              output real first_gain);
+    real amplitude, power_i, power_q, first_power_i, first_power_q;
     amplitude = amplitude_of(small_tone_dbm);
-    measure(offset_hz, amplitude, 0.0, 0.0, offset_hz < 0.0 ? -offset_hz : offset_hz, window_steps, power_i, power_q);
+    measure(offset_hz, amplitude, 0.0, 0.0, offset_hz < 0.0 ? -offset_hz : offset_hz, window_steps, power_i, power_q,
+            first_power_i, first_power_q);
     gain_i = power_i / (amplitude * amplitude);
     gain_q = power_q / (amplitude * amplitude);
+    first_gain = (first_power_i + first_power_q) / (amplitude * amplitude);
   endtask
 
   // Mean of the I and Q output power at the product 2 near - far, for two tones of tone_dbm each.
   task automatic third_order_product(input real tone_dbm, input int window_steps, output real product_power);
-    real amplitude, power_i, power_q;
+    real amplitude, power_i, power_q, first_power_i, first_power_q;
     amplitude = amplitude_of(tone_dbm);
     measure(near_tone_hz, amplitude, far_tone_hz, amplitude, 2.0 * near_tone_hz - far_tone_hz, window_steps,
-            power_i, power_q);
+            power_i, power_q, first_power_i, first_power_q);
     product_power = 0.5 * (power_i + power_q);
   endtask
 
@@ -297,12 +346,13 @@ module receiver_bench;
   task automatic print_figures;
     int window_steps;
     real wanted_i, wanted_q, wanted_mean, image_i, image_q, product_power, product_input_dbm, factor;
+    real first_wanted, first_image;
 
     use_step(step_s);
     window_steps = steps_of(window_s);
     code = trimmed_code;
-    small_signal(if_hz, window_steps, wanted_i, wanted_q);
-    small_signal(-if_hz, window_steps, image_i, image_q);
+    small_signal(if_hz, window_steps, wanted_i, wanted_q, first_wanted);
+    small_signal(-if_hz, window_steps, image_i, image_q, first_image);
     wanted_mean = 0.5 * (wanted_i + wanted_q);
     third_order_product(two_tone_dbm, window_steps, product_power);
     factor = 1.0 + (lnta_noise_v2hz + baseband_noise_a2hz / (mixer_conversion * lnta_gm_s) ** 2)
@@ -311,6 +361,7 @@ module receiver_bench;
     $display("code = %0d", code);
     $display("gain_db = %.6f", 10.0 * $log10(wanted_i));
     $display("image_rejection_db = %.6f", 10.0 * $log10((wanted_i + wanted_q) / (image_i + image_q)));
+    $display("first_image_rejection_db = %.6f", 10.0 * $log10(first_wanted / first_image));
     $display("iip3_tone_dbm = %.6f", two_tone_dbm);
     if (above_floor(two_tone_dbm, product_power, wanted_mean)) begin
       product_input_dbm = dbm_of(product_power / wanted_mean);
@@ -326,33 +377,51 @@ module receiver_bench;
 
   task automatic print_image_sweep;
     int window_steps;
-    real offset_hz, wanted_i, wanted_q, image_i, image_q;
+    real offset_hz, wanted_i, wanted_q, image_i, image_q, first_wanted, first_image;
 
     use_step(sweep_step_s);
     window_steps = steps_of(sweep_window_s);
     $display("# image rejection of every code: mean I and Q output power per EMF amplitude squared in dB, the gain");
-    $display("# for a tone at +f (wanted) and at -f (image), step %g s", time_step_s);
-    $display("# code f_hz wanted_db image_db rejection_db");
+    $display("# for a tone at +f (wanted) and at -f (image), step %g s; rejection_db at the IP's outputs and", time_step_s);
+    $display("# first_rejection_db at the first stage's");
+    $display("# code f_hz wanted_db image_db rejection_db first_rejection_db");
     for (int k = 0; k < 8; k++) begin
       code = k;
       for (int point = 0; point < 15; point++) begin
         offset_hz = 0.5e6 + 0.25e6 * point;
-        small_signal(offset_hz, window_steps, wanted_i, wanted_q);
-        small_signal(-offset_hz, window_steps, image_i, image_q);
-        $display("%0d %.0f %.6f %.6f %.6f", k, offset_hz, 10.0 * $log10(0.5 * (wanted_i + wanted_q)),
-                 10.0 * $log10(0.5 * (image_i + image_q)), 10.0 * $log10((wanted_i + wanted_q) / (image_i + image_q)));
+        small_signal(offset_hz, window_steps, wanted_i, wanted_q, first_wanted);
+        small_signal(-offset_hz, window_steps, image_i, image_q, first_image);
+        $display("%0d %.0f %.6f %.6f %.6f %.6f", k, offset_hz, 10.0 * $log10(0.5 * (wanted_i + wanted_q)),
+                 10.0 * $log10(0.5 * (image_i + image_q)), 10.0 * $log10((wanted_i + wanted_q) / (image_i + image_q)),
+                 10.0 * $log10(first_wanted / first_image));
       end
     end
   endtask
 
-  task automatic print_two_tone;
+  // Only the trimmed code's image rejection, total and the first stage's, from the same tones as
+  // the figures.
+  task automatic print_image;
     int window_steps;
-    real tone_dbm, wanted_i, wanted_q, wanted_mean, product_power, fundamental_dbm, product_dbm;
+    real wanted_i, wanted_q, image_i, image_q, first_wanted, first_image;
 
     use_step(step_s);
     window_steps = steps_of(window_s);
     code = trimmed_code;
-    small_signal(if_hz, window_steps, wanted_i, wanted_q);
+    small_signal(if_hz, window_steps, wanted_i, wanted_q, first_wanted);
+    small_signal(-if_hz, window_steps, image_i, image_q, first_image);
+    $display("code = %0d", code);
+    $display("image_rejection_db = %.6f", 10.0 * $log10((wanted_i + wanted_q) / (image_i + image_q)));
+    $display("first_image_rejection_db = %.6f", 10.0 * $log10(first_wanted / first_image));
+  endtask
+
+  task automatic print_two_tone;
+    int window_steps;
+    real tone_dbm, wanted_i, wanted_q, wanted_mean, first_wanted, product_power, fundamental_dbm, product_dbm;
+
+    use_step(step_s);
+    window_steps = steps_of(window_s);
+    code = trimmed_code;
+    small_signal(if_hz, window_steps, wanted_i, wanted_q, first_wanted);
     wanted_mean = 0.5 * (wanted_i + wanted_q);
     $display("# two tones at +%g and +%g Hz from the LO, product at +%g Hz, code %0d", near_tone_hz, far_tone_hz,
              2.0 * near_tone_hz - far_tone_hz, code);
@@ -384,7 +453,8 @@ module receiver_bench;
     if (mode == "figures") print_figures();
     else if (mode == "ir_sweep") print_image_sweep();
     else if (mode == "two_tone") print_two_tone();
-    else $fatal(1, "unknown mode %s, give figures, ir_sweep or two_tone", mode);
+    else if (mode == "image") print_image();
+    else $fatal(1, "unknown mode %s, give figures, ir_sweep, two_tone or image", mode);
     $finish(0);
   end
 endmodule

@@ -7,6 +7,8 @@ import pytest
 
 from hayrick import model, spice, trim
 
+from cases.make_cases import stage_case, two_poles
+
 CASES = Path(__file__).parent / "cases"
 
 # A first-order complex pole, H(f) = K / (1 + j (f - fc) / B), with K = 1e5 at 0.3 rad.
@@ -22,9 +24,10 @@ def pole(frequency, centre=CENTRE_HZ):
     return K / (1 + 1j * (frequency - centre) / HALF_HZ)
 
 
-def write_pole_tables(folder, code, centre=CENTRE_HZ, share=0.8, conjugate_image=True):
-    """The search's transimpedance tables: v_I / i_d,I for Q leading I (H(+f)) and for Q lagging,
-    whose I phasor is the conjugate of H(-f)."""
+def write_pole_tables(folder, code, centre=CENTRE_HZ, share=0.8, conjugate_image=True,
+                      naming=trim.first_transimpedance_name):
+    """The search's transimpedance tables at the first stage's outputs, or those that naming gives:
+    v_I / i_d,I for Q leading I (H(+f)) and for Q lagging, whose I phasor is the conjugate of H(-f)."""
     for sequence, name in ((trim.WANTED, "wanted"), (trim.IMAGE, "image")):
         lines = [" frequency zt_re zt_im share"]
         for frequency in sorted(FREQUENCIES + OUTSIDE):
@@ -34,7 +37,7 @@ def write_pole_tables(folder, code, centre=CENTRE_HZ, share=0.8, conjugate_image
             if sequence == trim.IMAGE and conjugate_image:
                 value = value.conjugate()
             lines.append(f"{frequency:.6e} {value.real:.9e} {value.imag:.9e} {share:.6f}")
-        (Path(folder) / f"trim_code{code}_{name}_zt.txt").write_text("\n".join(lines) + "\n")
+        (Path(folder) / naming(code, sequence)).write_text("\n".join(lines) + "\n")
 
 
 # COMPLEX POLE
@@ -44,6 +47,14 @@ def test_known_pole_from_its_tables(tmp_path):
     assert fitted.centre_hz == pytest.approx(2.0e6, rel=1e-6)
     assert fitted.half_bandwidth_hz == pytest.approx(0.8e6, rel=1e-6)
     assert fitted.zt_ohm == pytest.approx(1e5, rel=1e-6)
+
+
+def test_pole_is_read_at_the_first_stage(tmp_path):
+    # The IP's outputs carry a pole at 2.5 MHz that the first stage's fit must not see.
+    write_pole_tables(tmp_path, 3)
+    write_pole_tables(tmp_path, 3, centre=2.5e6, naming=trim.transimpedance_name)
+    fitted = model.fit_pole(model.read_pole(tmp_path, 3))
+    assert fitted.centre_hz == pytest.approx(2.0e6, rel=1e-6)
 
 
 def test_mirrored_pole_has_a_negative_centre(tmp_path):
@@ -72,7 +83,7 @@ def test_two_points_do_not_fix_a_pole():
 
 
 def test_share_at_the_wanted_channel(tmp_path):
-    write_pole_tables(tmp_path, 4, share=0.837)
+    write_pole_tables(tmp_path, 4, share=0.837, naming=trim.transimpedance_name)
     assert model.read_share(tmp_path, 4) == pytest.approx(0.837, abs=1e-6)
 
 
@@ -87,21 +98,191 @@ def test_share_between_points(tmp_path):
 
 
 def test_share_above_one_fails(tmp_path):
-    write_pole_tables(tmp_path, 4, share=2.0)
+    write_pole_tables(tmp_path, 4, share=2.0, naming=trim.transimpedance_name)
     with pytest.raises(spice.DataError):
         model.read_share(tmp_path, 4)
 
 
 def test_missing_and_garbled_pole_tables_fail(tmp_path):
     write_pole_tables(tmp_path, 2)
-    (tmp_path / "trim_code2_image_zt.txt").unlink()
+    (tmp_path / "trim_code2_image_first_zt.txt").unlink()
     with pytest.raises(spice.DataError, match="missing"):
         model.read_pole(tmp_path, 2)
     write_pole_tables(tmp_path, 2)
-    target = tmp_path / "trim_code2_wanted_zt.txt"
+    target = tmp_path / "trim_code2_wanted_first_zt.txt"
     target.write_text(target.read_text().replace("0.800000", "0.8o0000", 1))
     with pytest.raises(spice.DataError, match="cannot read"):
         model.read_pole(tmp_path, 2)
+
+
+# SECOND-ORDER STAGE
+# stage_two_pole holds, for code 3, 1/H2 = (-7 - 4j) + (8 + 2j) f - 2 f^2 with f in MHz, worked by
+# hand in make_cases.py into poles 1.5 + 0.5j and 2.5 + 0.5j MHz and K = 2.
+STAGE = CASES / "stage_two_pole"
+
+
+def assert_stage(stage, pole1, pole2, gain):
+    assert stage.pole1_centre_hz == pytest.approx(pole1[0], abs=10)
+    assert stage.pole1_half_bandwidth_hz == pytest.approx(pole1[1], abs=10)
+    assert stage.pole2_centre_hz == pytest.approx(pole2[0], abs=10)
+    assert stage.pole2_half_bandwidth_hz == pytest.approx(pole2[1], abs=10)
+    assert stage.gain.real == pytest.approx(gain.real, abs=1e-6)
+    assert stage.gain.imag == pytest.approx(gain.imag, abs=1e-6)
+
+
+def copy_case(source, folder):
+    for path in source.iterdir():
+        shutil.copy(path, folder)
+
+
+def test_known_stage_from_its_tables():
+    stage = model.fit_stage(model.read_stage(STAGE, 3))
+    assert_stage(stage, (1.5e6, 0.5e6), (2.5e6, 0.5e6), 2)
+
+
+def test_each_sequence_alone_gives_the_stage():
+    # The image half is H2(-f), conjugated back from the table; 1 to 3 MHz gives 12 points a side.
+    points = model.read_stage(STAGE, 3)
+    wanted = [point for point in points if point[0] > 0]
+    image = [point for point in points if point[0] < 0]
+    assert len(wanted) == len(image) == 12
+    for half in (wanted, image):
+        assert_stage(model.fit_stage(half), (1.5e6, 0.5e6), (2.5e6, 0.5e6), 2)
+
+
+def test_other_sequence_from_the_first_stage_is_left_out():
+    # stage_leak: the first stage passes 0.1 at 30 degrees of the other sequence. At 2 MHz H2 = 1,
+    # yet v_I at the outputs over v_I at the inputs is off by about 10 %, so v_I alone would fit another stage.
+    frequency, in_phase, _ = trim.read_phasors(CASES / "stage_leak", trim.first_phasor_name(3, trim.WANTED))
+    _, out_phase, _ = trim.read_phasors(CASES / "stage_leak", trim.phasor_name(3, trim.WANTED))
+    at = frequency.index(min(frequency, key=lambda value: abs(value - 2e6)))
+    assert frequency[at] == pytest.approx(2e6, rel=1e-9)
+    assert abs(out_phase[at] / in_phase[at] - 1) > 0.05
+    stage = model.fit_stage(model.read_stage(CASES / "stage_leak", 3))
+    assert_stage(stage, (1.5e6, 0.5e6), (2.5e6, 0.5e6), 2)
+
+
+@pytest.mark.parametrize("poles", [((1.5e6, 0.4e6), (2.5e6, 0.6e6)), ((2.5e6, 0.6e6), (1.5e6, 0.4e6))])
+def test_unequal_poles_in_both_orders(tmp_path, poles):
+    # Pole 1 is the one of lower centre, whichever way the stage lists them.
+    gain = cmath.rect(1.5, -0.7)
+    stage_case(tmp_path, 5, two_poles(poles, gain))
+    stage = model.fit_stage(model.read_stage(tmp_path, 5))
+    assert_stage(stage, (1.5e6, 0.4e6), (2.5e6, 0.6e6), gain)
+
+
+def test_mirrored_stage_has_negative_centres(tmp_path):
+    # The stage's own I/Q coupling of the wrong polarity turns both poles to -1.5 and -2.5 MHz.
+    stage_case(tmp_path, 2, two_poles(((-1.5e6, 0.5e6), (-2.5e6, 0.5e6)), 2))
+    stage = model.fit_stage(model.read_stage(tmp_path, 2))
+    assert_stage(stage, (-2.5e6, 0.5e6), (-1.5e6, 0.5e6), 2)
+
+
+@pytest.mark.parametrize("poles", [((1.5e6, -0.5e6), (2.5e6, 0.5e6)), ((1.5e6, 0.5e6), (2.5e6, -0.5e6))])
+def test_unstable_pole_fails(tmp_path, poles):
+    stage_case(tmp_path, 1, two_poles(poles, 2))
+    with pytest.raises(spice.DataError, match="not stable"):
+        model.fit_stage(model.read_stage(tmp_path, 1))
+
+
+def test_first_order_response_is_not_a_stage():
+    # One pole at 2.1 MHz, 0.57 MHz wide: the second root of the fit lies far off or is missing.
+    frequencies = [1e6 + step * 0.11e6 for step in range(19)]
+    points = [(sign * frequency, 1.7 / (1 + 1j * (sign * frequency - 2.1e6) / 0.57e6))
+              for frequency in frequencies for sign in (1, -1)]
+    with pytest.raises(spice.DataError, match="not second order"):
+        model.fit_stage(points)
+
+
+def test_three_points_do_not_fix_a_stage():
+    response = two_poles(((1.5e6, 0.5e6), (2.5e6, 0.5e6)), 2)
+    with pytest.raises(spice.DataError, match="3 points"):
+        model.fit_stage([(frequency, response(frequency)) for frequency in (1e6, 2e6, 3e6)])
+
+
+def garble(path, row, replace):
+    """Replace a data row of a table (row counts from the first data line)."""
+    lines = path.read_text().splitlines()
+    data = [index for index, line in enumerate(lines) if line and line[0].isdigit()]
+    lines[data[row]] = replace(lines[data[row]])
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Row 25 of the 25-a-decade sweep from 0.2 MHz is 2 MHz, inside the fit band.
+def test_zero_response_fails(tmp_path):
+    copy_case(STAGE, tmp_path)
+    garble(tmp_path / trim.phasor_name(3, trim.IMAGE), 25, lambda line: line.split()[0] + " 0 0 0 0")
+    with pytest.raises(spice.DataError, match="zero"):
+        model.fit_stage(model.read_stage(tmp_path, 3))
+
+
+def test_no_signal_at_the_stage_inputs_fails(tmp_path):
+    copy_case(STAGE, tmp_path)
+    garble(tmp_path / trim.first_phasor_name(3, trim.WANTED), 25, lambda line: line.split()[0] + " 0 0 0 0")
+    with pytest.raises(spice.DataError, match="no signal"):
+        model.read_stage(tmp_path, 3)
+
+
+@pytest.mark.parametrize("name", [trim.first_phasor_name(3, trim.WANTED), trim.first_phasor_name(3, trim.IMAGE),
+                                  trim.phasor_name(3, trim.WANTED), trim.phasor_name(3, trim.IMAGE)])
+def test_missing_stage_table_fails(tmp_path, name):
+    copy_case(STAGE, tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(spice.DataError, match="missing"):
+        model.read_stage(tmp_path, 3)
+
+
+def test_garbled_stage_table_fails(tmp_path):
+    copy_case(STAGE, tmp_path)
+    garble(tmp_path / trim.phasor_name(3, trim.WANTED), 25, lambda line: line.replace("e", "x", 1))
+    with pytest.raises(spice.DataError, match="cannot read"):
+        model.read_stage(tmp_path, 3)
+    copy_case(STAGE, tmp_path)
+    garble(tmp_path / trim.first_phasor_name(3, trim.IMAGE), 25, lambda line: " ".join(line.split()[:4]))
+    with pytest.raises(spice.DataError, match="columns"):
+        model.read_stage(tmp_path, 3)
+
+
+def test_stage_tables_of_other_sweeps_fail(tmp_path):
+    copy_case(STAGE, tmp_path)
+    garble(tmp_path / trim.phasor_name(3, trim.IMAGE), 25, lambda line: "2.01e6 " + " ".join(line.split()[1:]))
+    with pytest.raises(spice.DataError, match="differ in frequency"):
+        model.read_stage(tmp_path, 3)
+
+
+# BOTH STAGES OF EVERY CODE
+# model_total: every code's first stage is a pole at 2 MHz, 1 MHz wide, of 100 kohm; the stage of
+# code 4 has poles at 1 and 3 MHz, both 1 MHz wide, and K = 2, every other code's lie 0.5 MHz higher.
+TOTAL = CASES / "model_total"
+
+
+def test_image_run_parameters():
+    parameters = model.image_parameters(TOTAL, 4, 300.0)
+    assert parameters["code"] == 4
+    assert parameters["temperature_k"] == 300.0
+    assert parameters["load_centre_hz_4"] == pytest.approx(2e6, rel=1e-6)
+    assert parameters["load_half_bandwidth_hz_4"] == pytest.approx(1e6, rel=1e-6)
+    assert parameters["load_zt_ohm_4"] == pytest.approx(1e5, rel=1e-6)
+    assert parameters["stage_pole1_centre_hz_4"] == pytest.approx(1e6, abs=10)
+    assert parameters["stage_pole2_centre_hz_4"] == pytest.approx(3e6, abs=10)
+    assert parameters["stage_pole1_centre_hz_7"] == pytest.approx(1.5e6, abs=10)
+    assert parameters["stage_pole2_half_bandwidth_hz_0"] == pytest.approx(1e6, abs=10)
+    assert parameters["stage_gain_re_4"] == pytest.approx(2, abs=1e-6)
+    assert parameters["stage_gain_im_4"] == pytest.approx(0, abs=1e-6)
+    for name, value in model.PLACEHOLDERS.items():
+        assert parameters[name] == value
+    assert len(parameters) == 10 + 9 * 8
+
+
+def test_missing_table_names_its_code(tmp_path):
+    copy_case(TOTAL, tmp_path)
+    (tmp_path / trim.phasor_name(6, trim.WANTED)).unlink()
+    with pytest.raises(spice.DataError, match="code 6: .*missing"):
+        model.baseband_parameters(tmp_path)
+    copy_case(TOTAL, tmp_path)
+    (tmp_path / trim.first_transimpedance_name(2, trim.IMAGE)).unlink()
+    with pytest.raises(spice.DataError, match="code 2: .*missing"):
+        model.baseband_parameters(tmp_path)
 
 
 # LNTA

@@ -3,12 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from hayrick import rtl
+from hayrick import model, rtl
 
-KNOWN = Path(__file__).parent / "cases" / "model_known.params"
+CASES = Path(__file__).parent / "cases"
+KNOWN = CASES / "model_known.params"
 
 # HAND-WORKED ANSWERS
 # Pole at 2 MHz, half bandwidth 1 MHz, zt 100 kohm at every code, g1 = 0.02 S, conversion 0.2251.
+# The second-order stage of model_known.params has K = 1 and both poles 1e12 Hz wide, so it passes
+# 2 MHz with a gain of 1 - 2e-12 and leaves these figures.
 GAIN_DB = 53.0681                  # 20 log10(0.02 * 0.2251 * 1e5) = 20 log10(450.2)
 REJECTION_DB = 12.3045             # 10 log10(1 + (4 MHz / 1 MHz)^2) = 10 log10(17)
 # The LNTA density equals 4 k 290 K 50 ohm = 8.0078e-19 V^2/Hz, and the baseband density
@@ -22,6 +25,27 @@ CODE_SIX_GAIN_DB = 41.0269
 SWEEP_WANTED_1MHZ_DB = 50.0578     # 53.0681 - 3.0103
 SWEEP_IMAGE_1MHZ_DB = 43.0681      # 53.0681 - 10
 
+# The same first stage followed by a stage of poles at 1 and 3 MHz, both 1 MHz wide, and K = 2.
+# At +2 MHz (1 + j)(1 - j) = 2, so |H2|^2 = 1; at -2 MHz |1 - 3j|^2 |1 - 5j|^2 = 10 x 26 = 260,
+# so |H2|^2 = 4 / 260 = 1 / 65 and the stage rejects 10 log10(65) = 18.1291 dB.
+STAGE = {"stage_pole1_centre_hz": "1e6", "stage_pole1_half_bandwidth_hz": "1e6",
+         "stage_pole2_centre_hz": "3e6", "stage_pole2_half_bandwidth_hz": "1e6",
+         "stage_gain_re": "2", "stage_gain_im": "0"}
+STAGE_REJECTION_DB = 30.4336       # 10 log10(17 x 65) = 10 log10(1105)
+# Mirrored stage, poles at -1 and -3 MHz: |H2(+2 MHz)|^2 = 1 / 65 and |H2(-2 MHz)|^2 = 1.
+MIRRORED_REJECTION_DB = -5.8246    # 10 log10(17 / 65)
+MIRRORED_GAIN_DB = 34.9390         # 53.0681 - 18.1291
+# Sweep of code 4 at 1 MHz: first stage 1 / 2 and 1 / 10 as above; stage |1 + 0j|^2 |1 - 2j|^2 = 5
+# gives 4 / 5 at +1 MHz and |1 - 2j|^2 |1 - 4j|^2 = 85 gives 4 / 85 at -1 MHz.
+STAGE_WANTED_1MHZ_DB = 49.0887     # 53.0681 + 10 log10(0.4)
+STAGE_IMAGE_1MHZ_DB = 29.7945      # 53.0681 + 10 log10(0.4 / 85)
+STAGE_REJECTION_1MHZ_DB = 19.2942  # 10 log10(85)
+FIRST_REJECTION_1MHZ_DB = 6.9897   # 10 log10(5)
+# Poles at 2 MHz 0.2 MHz wide and at 2 MHz 1 MHz wide, K = 1: H2(+2 MHz) = 1, and at -2 MHz
+# |1 - 20j|^2 |1 - 4j|^2 = 401 x 17 = 6817. Settling for the 1 MHz poles alone would leave about
+# exp(-2) of the narrow pole's start in the window.
+NARROW_REJECTION_DB = 50.6399      # 10 log10(17 x 6817) = 10 log10(115889)
+
 
 def variant(folder, name, replacements=(), drop=()):
     """The known parameter set with lines replaced or dropped, written to folder."""
@@ -34,6 +58,16 @@ def variant(folder, name, replacements=(), drop=()):
     path = Path(folder) / name
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def every_code(values, codes=range(8)):
+    """Replacement lines that give each of codes the per-code values."""
+    return {f"{name}_{code}": f"{name}_{code} {value}" for name, value in values.items() for code in codes}
+
+
+def staged(folder, name, values=STAGE, replacements=()):
+    """The known parameter set with values as every code's stage."""
+    return variant(folder, name, {**every_code(values), **dict(replacements)})
 
 
 @pytest.fixture(scope="module")
@@ -55,6 +89,7 @@ def test_known_pole(built, simulator):
     assert figures["code"] == 4
     assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=0.001)
     assert figures["image_rejection_db"] == pytest.approx(REJECTION_DB, abs=0.001)
+    assert figures["first_image_rejection_db"] == pytest.approx(REJECTION_DB, abs=0.001)
     assert figures["nf_db"] == pytest.approx(NF_DB, abs=0.001)
     assert figures["iip3_tone_dbm"] == -40
     assert figures["iip3_oob_dbm"] == math.inf
@@ -92,6 +127,88 @@ def test_ring_share_scales_the_gain_and_not_the_noise(built, tmp_path, simulator
     assert figures["nf_db"] == pytest.approx(NF_DB, abs=0.001)
 
 
+# SECOND-ORDER STAGE
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+def test_known_stage_behind_the_known_pole(built, tmp_path, simulator):
+    figures = rtl.parse_figures(rtl.run(simulator, staged(tmp_path, "stage.params"), folder=built))
+    assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=0.001)
+    assert figures["image_rejection_db"] == pytest.approx(STAGE_REJECTION_DB, abs=0.001)
+    assert figures["first_image_rejection_db"] == pytest.approx(REJECTION_DB, abs=0.001)
+    assert figures["nf_db"] == pytest.approx(NF_DB, abs=0.001)
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+def test_complex_stage_gain_turns_and_keeps_the_figures(built, tmp_path, simulator):
+    # K = 2j has the magnitude of K = 2.
+    params = staged(tmp_path, "turned.params", {**STAGE, "stage_gain_re": "0", "stage_gain_im": "2"})
+    figures = rtl.parse_figures(rtl.run(simulator, params, folder=built))
+    assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=0.001)
+    assert figures["image_rejection_db"] == pytest.approx(STAGE_REJECTION_DB, abs=0.001)
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+def test_mirrored_stage_passes_the_image(built, tmp_path, simulator):
+    params = staged(tmp_path, "mirrored.params", {**STAGE, "stage_pole1_centre_hz": "-1e6", "stage_pole2_centre_hz": "-3e6"})
+    figures = rtl.parse_figures(rtl.run(simulator, params, folder=built))
+    assert figures["gain_db"] == pytest.approx(MIRRORED_GAIN_DB, abs=0.001)
+    assert figures["image_rejection_db"] == pytest.approx(MIRRORED_REJECTION_DB, abs=0.001)
+    assert figures["first_image_rejection_db"] == pytest.approx(REJECTION_DB, abs=0.001)
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+def test_mirrored_first_stage_under_the_stage(built, tmp_path, simulator):
+    # The first stage's polarity fault: its rejection changes sign, the stage's 18.1291 dB stays.
+    params = staged(tmp_path, "fault.params", replacements=every_code({"load_centre_hz": "-2e6"}))
+    figures = rtl.parse_figures(rtl.run(simulator, params, folder=built))
+    assert figures["first_image_rejection_db"] == pytest.approx(-REJECTION_DB, abs=0.001)
+    assert figures["image_rejection_db"] == pytest.approx(18.1291 - REJECTION_DB, abs=0.001)
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+@pytest.mark.parametrize("narrow", [1, 2])
+def test_settling_covers_the_narrower_stage_pole(built, tmp_path, simulator, narrow):
+    wide = 3 - narrow
+    params = staged(tmp_path, "narrow.params", {
+        f"stage_pole{narrow}_centre_hz": "2e6", f"stage_pole{narrow}_half_bandwidth_hz": "0.2e6",
+        f"stage_pole{wide}_centre_hz": "2e6", f"stage_pole{wide}_half_bandwidth_hz": "1e6",
+        "stage_gain_re": "1", "stage_gain_im": "0"})
+    figures = rtl.parse_figures(rtl.run(simulator, params, folder=built))
+    assert figures["gain_db"] == pytest.approx(GAIN_DB, abs=0.001)
+    assert figures["image_rejection_db"] == pytest.approx(NARROW_REJECTION_DB, abs=0.001)
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+def test_trimmed_code_selects_its_stage(built, tmp_path, simulator):
+    # Only code 6 has the stage, at K = 1: the gain falls by 20 log10(2) = 6.0206 dB.
+    params = variant(tmp_path, "code6.params", {"code": "code 6", **every_code({**STAGE, "stage_gain_re": "1"}, [6])})
+    figures = rtl.parse_figures(rtl.run(simulator, params, folder=built))
+    assert figures["code"] == 6
+    assert figures["gain_db"] == pytest.approx(GAIN_DB - 6.0206, abs=0.001)
+    assert figures["image_rejection_db"] == pytest.approx(STAGE_REJECTION_DB, abs=0.001)
+    assert figures["first_image_rejection_db"] == pytest.approx(REJECTION_DB, abs=0.001)
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+def test_image_mode_prints_the_image_figures_alone(built, tmp_path, simulator):
+    text = rtl.run(simulator, staged(tmp_path, "stage.params"), "image", built)
+    figures = rtl.parse_figures(text, rtl.FIGURES["image"])
+    assert set(figures) == {"code", "image_rejection_db", "first_image_rejection_db"}
+    assert figures["code"] == 4
+    assert figures["image_rejection_db"] == pytest.approx(STAGE_REJECTION_DB, abs=0.001)
+    assert figures["first_image_rejection_db"] == pytest.approx(REJECTION_DB, abs=0.001)
+
+
+def test_image_run_from_the_search_tables(built, tmp_path):
+    # model_total's tables (make_cases.py) hold the known pole and, at code 4, the known stage;
+    # the other codes' stages lie 0.5 MHz higher. Both simulators must agree.
+    params = tmp_path / "model.params"
+    model.write_parameters(params, model.image_parameters(CASES / "model_total", 4, 290.0))
+    figures = rtl.run_both(params, "image", built)
+    assert figures["code"] == 4
+    assert figures["image_rejection_db"] == pytest.approx(STAGE_REJECTION_DB, abs=0.001)
+    assert figures["first_image_rejection_db"] == pytest.approx(REJECTION_DB, abs=0.001)
+
+
 def test_simulators_agree(built, cubic):
     figures = rtl.run_both(cubic, "figures", built)
     assert figures["iip3_oob_dbm"] == pytest.approx(IIP3_DBM, abs=0.2)
@@ -103,9 +220,22 @@ def test_image_sweep_record(built):
     rows = rtl.parse_rows(rtl.run("verilator", KNOWN, "ir_sweep", built), "ir_sweep")
     point = {(row[0], row[1]): row for row in rows}
     assert point[(4, 2e6)][4] == pytest.approx(REJECTION_DB, abs=0.001)
+    assert point[(4, 2e6)][5] == pytest.approx(REJECTION_DB, abs=0.001)
     assert point[(4, 2e6)][2] == pytest.approx(GAIN_DB, abs=0.001)
     assert point[(4, 1e6)][2] == pytest.approx(SWEEP_WANTED_1MHZ_DB, abs=0.001)
     assert point[(4, 1e6)][3] == pytest.approx(SWEEP_IMAGE_1MHZ_DB, abs=0.001)
+
+
+def test_image_sweep_record_with_the_stage(built, tmp_path):
+    # The sweep's 1 ns step leaves up to 0.001 dB at these points.
+    rows = rtl.parse_rows(rtl.run("verilator", staged(tmp_path, "stage.params"), "ir_sweep", built), "ir_sweep")
+    point = {(row[0], row[1]): row for row in rows}
+    assert point[(4, 2e6)][4] == pytest.approx(STAGE_REJECTION_DB, abs=0.002)
+    assert point[(4, 2e6)][5] == pytest.approx(REJECTION_DB, abs=0.002)
+    assert point[(4, 1e6)][2] == pytest.approx(STAGE_WANTED_1MHZ_DB, abs=0.002)
+    assert point[(4, 1e6)][3] == pytest.approx(STAGE_IMAGE_1MHZ_DB, abs=0.002)
+    assert point[(4, 1e6)][4] == pytest.approx(STAGE_REJECTION_1MHZ_DB, abs=0.002)
+    assert point[(4, 1e6)][5] == pytest.approx(FIRST_REJECTION_1MHZ_DB, abs=0.002)
 
 
 def test_two_tone_record(built, cubic):
@@ -125,6 +255,25 @@ def test_linear_model_has_no_two_tone_points(built):
 def test_missing_parameter_fails(built, tmp_path, simulator):
     params = variant(tmp_path, "missing.params", drop=("load_half_bandwidth_hz_5",))
     with pytest.raises(rtl.ModelError, match="load_half_bandwidth_hz_5 is missing"):
+        rtl.run(simulator, params, folder=built)
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+def test_missing_stage_parameter_fails(built, tmp_path, simulator):
+    params = variant(tmp_path, "missing.params", drop=("stage_gain_im_7",))
+    with pytest.raises(rtl.ModelError, match="stage_gain_im_7 is missing"):
+        rtl.run(simulator, params, folder=built)
+
+
+@pytest.mark.parametrize("simulator", rtl.SIMULATORS)
+@pytest.mark.parametrize("replacement, message", [
+    ({"stage_pole1_half_bandwidth_hz_3": "stage_pole1_half_bandwidth_hz_3 -1e6"}, "code 3 must have positive half bandwidths"),
+    ({"stage_pole2_half_bandwidth_hz_5": "stage_pole2_half_bandwidth_hz_5 0"}, "code 5 must have positive half bandwidths"),
+    ({"stage_gain_re_2": "stage_gain_re_2 0"}, "code 2 has no gain"),
+    ({"stage_pole1_centre_hz_0": "stage_pole1_centre_hz_0 1.0e6e"}, "stage_pole1_centre_hz_0 has no number")])
+def test_bad_stage_parameter_fails(built, tmp_path, simulator, replacement, message):
+    params = variant(tmp_path, "bad.params", replacement)
+    with pytest.raises(rtl.ModelError, match=message):
         rtl.run(simulator, params, folder=built)
 
 
@@ -164,6 +313,16 @@ def test_missing_figure_fails():
 def test_short_record_fails():
     with pytest.raises(rtl.ModelError, match="1 rows"):
         rtl.parse_rows("-40.0 13.0 -43.4 -11.76\n", "two_tone")
+
+
+def test_sweep_row_without_the_first_stage_fails():
+    with pytest.raises(rtl.ModelError, match="garbled"):
+        rtl.parse_rows("4 2000000 53.068 40.764 12.304\n", "ir_sweep")
+
+
+def test_image_figures_missing_the_first_stage_fail():
+    with pytest.raises(rtl.ModelError, match="missing figures: first_image_rejection_db"):
+        rtl.parse_figures("code = 4\nimage_rejection_db = 30.4\n", rtl.FIGURES["image"])
 
 
 def test_disagreement_fails():

@@ -57,8 +57,77 @@ def noise_case(folder, loss, kelvin, baseband_noise=0.0):
     write(folder / "if_ac_image.txt", ["frequency", "image"], [[frequency, 4e-2] for frequency in frequencies])
 
 
+# MODEL: the first stage's complex pole, then the second-order stage, in the frame y = v_I - j v_Q
+def first_stage(frequency, centre=2e6, half_band=1e6, zt=1e5):
+    return zt / (1 + 1j * (frequency - centre) / half_band)
+
+
+def two_poles(poles, gain):
+    """H2(f) = K / ((1 + j (f - f1) / B1)(1 + j (f - f2) / B2)) from ((f1, B1), (f2, B2)) in Hz."""
+    def response(frequency):
+        value = gain
+        for centre, half_band in poles:
+            value /= 1 + 1j * (frequency - centre) / half_band
+        return value
+    return response
+
+
+def quadratic(a, b, c):
+    """H2(f) = 1 / (a + b f + c f^2) with f in MHz."""
+    return lambda frequency: 1 / (a + b * frequency / 1e6 + c * (frequency / 1e6) ** 2)
+
+
+def phasors(wanted, image):
+    """I and Q phasors of y = wanted e^(jwt) + image e^(-jwt): I = A + conj(B), Q = jA - j conj(B)."""
+    return wanted + image.conjugate(), 1j * wanted - 1j * image.conjugate()
+
+
+def stage_case(folder, code, stage, first=first_stage, leak=0j, share=1.0):
+    """The trim search's phasor tables of one code at the first stage's outputs and the IP's, and
+    the first stage's transimpedance table, 25 points a decade.
+
+    The wanted drive puts H1(+f) on the wanted sequence and, with leak, leak H1(+f) on the image;
+    the image drive puts H1(-f) on the image and leak H1(-f) on the wanted.
+    """
+    for sequence in ("wanted", "image"):
+        tables = {"first_iq": [], "iq": [], "first_zt": []}
+        for frequency in sweep(0.2e6, 10e6, 25):
+            if sequence == "wanted":
+                inward, other = first(frequency), leak * first(frequency)
+            else:
+                other, inward = leak * first(-frequency), first(-frequency)
+            wanted, image = (inward, other) if sequence == "wanted" else (other, inward)
+            first_i, first_q = phasors(wanted, image)
+            out_i, out_q = phasors(stage(frequency) * wanted, stage(-frequency) * image)
+            tables["first_iq"].append([frequency, first_i.real, first_i.imag, first_q.real, first_q.imag])
+            tables["iq"].append([frequency, out_i.real, out_i.imag, out_q.real, out_q.imag])
+            tables["first_zt"].append([frequency, first_i.real, first_i.imag, share])
+        for name, rows in tables.items():
+            columns = ["frequency", "vi_re", "vi_im", "vq_re", "vq_im"] if name.endswith("iq") else \
+                ["frequency", "zt_re", "zt_im", "share"]
+            write(folder / f"trim_code{code}_{sequence}_{name}.txt", columns, rows)
+
+
+# Worked by hand: 1/H2 = (1/2)(1 + j (f - 1.5) / 0.5)(1 + j (f - 2.5) / 0.5) in MHz expands, with
+# u = 2jf, to (1/2)((1 - 3j + u)(1 - 5j + u)) = (-7 - 4j) + (8 + 2j) f - 2 f^2. The roots of
+# 2 f^2 - (8 + 2j) f + 7 + 4j are ((8 + 2j) +- sqrt(60 + 32j - 56 - 32j)) / 4 = 2.5 + 0.5j and
+# 1.5 + 0.5j, and K = -1 / (c B1 B2) = -1 / (-2 x 0.25) = 2, so H2(2 MHz) = 2 / ((1 + j)(1 - j)) = 1.
+STAGE_ABC = (-7 - 4j, 8 + 2j, -2)
+
+# Stage of the trimmed code 4 in model_total: poles at 1 and 3 MHz, both 1 MHz wide, K = 2, so
+# H2(+2 MHz) = 2 / ((1 + j)(1 - j)) = 1. Every other code has its poles 0.5 MHz higher.
+TOTAL_CODE = 4
+TOTAL_POLES = ((1e6, 1e6), (3e6, 1e6))
+OTHER_POLES = ((1.5e6, 1e6), (3.5e6, 1e6))
+
+
 if __name__ == "__main__":
     trim_case(HERE / "trim_pole", TRIM_CENTRES_MHZ)
+    stage_case(HERE / "stage_two_pole", 3, quadratic(*STAGE_ABC))
+    # The first stage passes 0.1 at 30 degrees of the other sequence, as an I/Q imbalance would.
+    stage_case(HERE / "stage_leak", 3, quadratic(*STAGE_ABC), leak=0.1 * complex(math.cos(0.5236), math.sin(0.5236)))
+    for code in range(8):
+        stage_case(HERE / "model_total", code, two_poles(TOTAL_POLES if code == TOTAL_CODE else OTHER_POLES, 2))
     noise_case(HERE / "nf_attenuator_290", 2.0, 290.0)
     noise_case(HERE / "nf_attenuator_358", 2.0, 358.0)
     # Noiseless LNTA (loss 1) and a known baseband noise, worked by hand: 4 k 290 K 50 ohm is
