@@ -78,6 +78,22 @@ def read_pole(folder, code):
     return points
 
 
+def read_share(folder, code):
+    """Share of the quadrature source current that enters the TIA inputs at the wanted 2 MHz.
+
+    The rest circulates in the mixer's IF source admittance (the ring).
+    """
+    name = trim.transimpedance_name(code, trim.WANTED)
+    rows = spice.read_table(Path(folder) / name, 4)
+    for (f1, _, _, s1), (f2, _, _, s2) in zip(rows, rows[1:]):
+        if f1 <= WANTED_HZ <= f2 and f2 > f1:
+            share = s1 + (WANTED_HZ - f1) / (f2 - f1) * (s2 - s1)
+            if not 0 < share <= 1.01:
+                raise spice.DataError(f"a share of {share} of the mixer current reaches the TIA")
+            return share
+    raise spice.DataError(f"{name} does not span {WANTED_HZ:g} Hz")
+
+
 # SECOND-ORDER STAGE PER CODE
 def solve(matrix, vector):
     """x of matrix x = vector by Gaussian elimination with partial pivoting; vector may be complex."""
@@ -145,7 +161,7 @@ def read_stage(folder, code):
                 math.isclose(one, other, rel_tol=1e-9) for one, other in zip(frequency, output_frequency)):
             raise spice.DataError(f"{inputs} and {outputs} differ in frequency")
         turn = -1j if sequence == trim.WANTED else 1j
-        for point, (at, in_i, in_q, out_i, out_q) in enumerate(zip(frequency, first_i, first_q, output_i, output_q)):
+        for at, in_i, in_q, out_i, out_q in zip(frequency, first_i, first_q, output_i, output_q):
             if not in_band(at):
                 continue
             drive = in_i + turn * in_q
@@ -175,22 +191,6 @@ def baseband_parameters(folder):
         parameters[f"stage_gain_re_{code}"] = stage.gain.real
         parameters[f"stage_gain_im_{code}"] = stage.gain.imag
     return parameters
-
-
-def read_share(folder, code):
-    """Share of the quadrature source current that enters the TIA inputs at the wanted 2 MHz.
-
-    The rest circulates in the mixer's IF source admittance (the ring).
-    """
-    name = trim.transimpedance_name(code, trim.WANTED)
-    rows = spice.read_table(Path(folder) / name, 4)
-    for (f1, _, _, s1), (f2, _, _, s2) in zip(rows, rows[1:]):
-        if f1 <= WANTED_HZ <= f2 and f2 > f1:
-            share = s1 + (WANTED_HZ - f1) / (f2 - f1) * (s2 - s1)
-            if not 0 < share <= 1.01:
-                raise spice.DataError(f"a share of {share} of the mixer current reaches the TIA")
-            return share
-    raise spice.DataError(f"{name} does not span {WANTED_HZ:g} Hz")
 
 
 # LNTA

@@ -1,9 +1,10 @@
 import math
+import shutil
 from pathlib import Path
 
 import pytest
 
-from hayrick import model, rtl
+from hayrick import model, rtl, trim
 
 CASES = Path(__file__).parent / "cases"
 KNOWN = CASES / "model_known.params"
@@ -207,6 +208,38 @@ def test_image_run_from_the_search_tables(built, tmp_path):
     assert figures["code"] == 4
     assert figures["image_rejection_db"] == pytest.approx(STAGE_REJECTION_DB, abs=0.001)
     assert figures["first_image_rejection_db"] == pytest.approx(REJECTION_DB, abs=0.001)
+
+
+@pytest.fixture
+def short_bench(built, tmp_path, monkeypatch):
+    """The short bench on model_total's tables in place of the search's run, which picks code 4."""
+    for path in (CASES / "model_total").iterdir():
+        shutil.copy(path, tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    result = trim.Result(4, 2e6, 0.0, 2e6, {}, [])
+    monkeypatch.setattr(trim, "trimmed", lambda template, folder: (94.9, result, []))
+    both = rtl.run_both
+    monkeypatch.setattr(rtl, "run_both", lambda params, mode: both(params, mode, built))
+    return tmp_path
+
+
+def test_short_bench_prints_the_image_figures(short_bench, capsys):
+    model.main(["total", "benches/trim.sp"])
+    text = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    assert set(figures) == {"crf_ff", "code", "image_rejection_db", "first_image_rejection_db"}
+    assert figures["code"] == "4"
+    assert float(figures["image_rejection_db"]) == pytest.approx(STAGE_REJECTION_DB, abs=0.001)
+    assert float(figures["first_image_rejection_db"]) == pytest.approx(REJECTION_DB, abs=0.001)
+    assert "placeholders, not measured by this bench, which reads only the image rejection: lnta_gm_s 1," in text
+    assert (short_bench / "model.params").is_file()
+
+
+def test_short_bench_without_a_stage_table_fails(short_bench):
+    (short_bench / trim.first_phasor_name(3, trim.IMAGE)).unlink()
+    with pytest.raises(SystemExit, match="model: code 3: .*trim_code3_image_first_iq.txt is missing"):
+        model.main(["total", "benches/trim.sp"])
 
 
 def test_simulators_agree(built, cubic):
