@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {1:1, 10 uA to the biquad} -92 238 0 0 0.15 0.15 {}
 T {long L for mirror accuracy} 128 238 0 0 0.15 0.15 {}
 T {1:1, 10 uA to the lnta} 328 238 0 0 0.15 0.15 {}
 T {3:1, 30 uA to the baseband} 528 238 0 0 0.15 0.15 {}
@@ -18,6 +19,11 @@ T {wide for a small VGS} 1528 238 0 0 0.15 0.15 {}
 T {1:3 copy of the supply current} 1728 238 0 0 0.15 0.15 {}
 T {sets the supply-tracking current} 1535 -246 0 0 0.15 0.15 {}
 T {drop of vdd/4} 1735 104 0 0 0.15 0.15 {}
+N -100 200 -100 230 {}
+N -100 230 -100 300 {}
+N -140 200 -160 200 {}
+N -160 200 -160 120 {}
+N -100 170 -100 60 {}
 N 120 200 120 230 {}
 N 120 230 120 300 {}
 N 80 200 60 200 {}
@@ -34,7 +40,8 @@ N 720 200 720 230 {}
 N 720 230 720 300 {}
 N 680 200 660 200 {}
 N 660 200 660 120 {}
-N -100 120 60 120 {}
+N -300 120 -160 120 {}
+N -160 120 60 120 {}
 N 60 120 120 120 {}
 N 120 120 260 120 {}
 N 260 120 460 120 {}
@@ -98,10 +105,12 @@ N 1520 -100 1520 10 {}
 N 1720 90 1720 130 {}
 N 1720 130 1720 170 {}
 N 1720 130 1900 130 {}
+N -300 -380 -100 -380 {}
 N -100 -380 720 -380 {}
 N 720 -380 920 -380 {}
 N 920 -380 1120 -380 {}
 N 1120 -380 1520 -380 {}
+N -300 300 -100 300 {}
 N -100 300 120 300 {}
 N 120 300 320 300 {}
 N 320 300 520 300 {}
@@ -109,6 +118,7 @@ N 520 300 720 300 {}
 N 720 300 920 300 {}
 N 920 300 1520 300 {}
 N 1520 300 1720 300 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 200 0 0 {name=M13 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M1 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M3 l=4u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -133,9 +143,11 @@ C {lab_pin.sym} 1600 40 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 1520 110 0 1 {name=l8 lab=vsense}
 C {lab_pin.sym} 1520 -100 0 0 {name=l9 lab=vdrop}
 C {lab_pin.sym} 1720 30 1 0 {name=l10 lab=vgate}
-C {iopin.sym} -100 120 0 1 {name=p1 lab=iref}
+C {lab_pin.sym} -100 60 1 0 {name=l11 lab=ibias_bq}
+C {iopin.sym} -300 120 0 1 {name=p1 lab=iref}
 C {iopin.sym} 1900 190 0 0 {name=p2 lab=ibias_lnta}
 C {iopin.sym} 1900 220 0 0 {name=p3 lab=ibias_bb}
 C {iopin.sym} 1900 130 0 0 {name=p4 lab=lo_bias}
-C {iopin.sym} -100 -380 0 1 {name=p5 lab=vdd}
-C {iopin.sym} -100 300 0 1 {name=p6 lab=vss}
+C {iopin.sym} -300 -380 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -300 300 0 1 {name=p6 lab=vss}
+C {iopin.sym} 1900 250 0 0 {name=p7 lab=ibias_bq}

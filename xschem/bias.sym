@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 60 {}
+B 4 -80 -20 80 80 {}
 T {@symname} 0 -40 0 0 0.3 0.3 {hcenter=true}
-T {@name} 0 70 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 90 0 0 0.2 0.2 {hcenter=true}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=iref dir=inout}
 T {iref} -75 -6 0 0 0.2 0.2 {}
@@ -28,3 +28,6 @@ T {vdd} 75 14 0 1 0.2 0.2 {}
 L 4 80 40 100 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=vss dir=inout}
 T {vss} 75 34 0 1 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=ibias_bq dir=inout}
+T {ibias_bq} -75 54 0 0 0.2 0.2 {}
