@@ -33,6 +33,8 @@ xloads out_ip out_in out_qp out_qn vss if_loads
 
 .save v(vdd) i(vvdd) v(out_ip) v(out_in) v(out_qp) v(out_qn) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 .save v(xbaseband.xtia_i.cmfb) v(xbaseband.xtia_q.cmfb) v(xlnta.pfeed) v(lo_bias) v(lnta_out)
+.save v(first_ip) v(first_in) v(first_qp) v(first_qn) v(xstage.i1p) v(xstage.i1n) v(xstage.q1p) v(xstage.q1n)
+.save v(xstage.cmfbi1) v(xstage.cmfbi2) v(xstage.cmfbq1) v(xstage.cmfbq2)
 
 .control
 op
@@ -47,6 +49,14 @@ let level_mq = v(xbaseband.xtia_q.cmfb)
 let level_pg = v(xlnta.pfeed)
 let level_lb = v(lo_bias)
 let level_lo = v(lnta_out)
+let level_fi = (v(first_ip) + v(first_in)) / 2
+let level_fq = (v(first_qp) + v(first_qn)) / 2
+let level_ni = (v(xstage.i1p) + v(xstage.i1n)) / 2
+let level_nq = (v(xstage.q1p) + v(xstage.q1n)) / 2
+let level_si1 = v(xstage.cmfbi1)
+let level_si2 = v(xstage.cmfbi2)
+let level_sq1 = v(xstage.cmfbq1)
+let level_sq2 = v(xstage.cmfbq2)
 let level_idd = i(vvdd)
 let level_vdd = v(vdd)
 
@@ -63,6 +73,14 @@ let late = max(late, time * (abs(v(xbaseband.xtia_q.cmfb) - op1.level_mq) gt 0.0
 let late = max(late, time * (abs(v(xlnta.pfeed) - op1.level_pg) gt 0.02))
 let late = max(late, time * (abs(v(lo_bias) - op1.level_lb) gt 0.02))
 let late = max(late, time * (abs(v(lnta_out) - op1.level_lo) gt 0.02))
+let late = max(late, time * (abs((v(first_ip) + v(first_in)) / 2 - op1.level_fi) gt 0.02))
+let late = max(late, time * (abs((v(first_qp) + v(first_qn)) / 2 - op1.level_fq) gt 0.02))
+let late = max(late, time * (abs((v(xstage.i1p) + v(xstage.i1n)) / 2 - op1.level_ni) gt 0.02))
+let late = max(late, time * (abs((v(xstage.q1p) + v(xstage.q1n)) / 2 - op1.level_nq) gt 0.02))
+let late = max(late, time * (abs(v(xstage.cmfbi1) - op1.level_si1) gt 0.02))
+let late = max(late, time * (abs(v(xstage.cmfbi2) - op1.level_si2) gt 0.02))
+let late = max(late, time * (abs(v(xstage.cmfbq1) - op1.level_sq1) gt 0.02))
+let late = max(late, time * (abs(v(xstage.cmfbq2) - op1.level_sq2) gt 0.02))
 let late = max(late, time * (abs(i(vvdd) - op1.level_idd) gt 0.05 * abs(op1.level_idd)))
 let vdd90 = 0.9 * op1.level_vdd
 meas tran rise90 when v(vdd)=$&vdd90 rise=1
