@@ -2,6 +2,10 @@
 .include benches/sources.spice
 
 .param flo=2.44e9 tlo={1/flo} edge=25p
+* KLU solves this transient in about two thirds of the time of the default sparse solver, with
+* conversion within 0.5 % and phase within 0.2 degree of it (README). It is used here alone,
+* because it breaks .noise.
+.options klu
 * EMF amplitude of -60 dBm available from 50 ohm
 .param emf=632.456u
 * Trim code, set by the trim search that hayrick.chain runs first on the trim bench's baseband
