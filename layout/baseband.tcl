@@ -93,7 +93,8 @@ set devices {
 set ports {in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn trim0 trim1 trim2 ibias vdd vss}
 
 # DEVICE TABLE
-# I.X and Q.X are the two TIAs, L.X the complex load; nets get the top cell's names.
+# I.X and Q.X are the two TIAs, L.X the complex load; nets get the top cell's names. The TIAs'
+# bias chains are joined at nbias, pload and vref, which therefore keep their own names.
 foreach side {I Q} {
   set rename [expr {$side eq "I" ? {in_p in_ip in_n in_in out_p out_ip out_n out_in}
                                  : {in_p in_qp in_n in_qn out_p out_qp out_n out_qn}}]
@@ -102,7 +103,7 @@ foreach side {I Q} {
     set nets {}
     foreach net [list $d $g $s] {
       if {[dict exists $rename $net]} { set net [dict get $rename $net]
-      } elseif {$net ni {vdd vss ibias -}} { set net [string tolower $side]_$net }
+      } elseif {$net ni {vdd vss ibias nbias pload vref -}} { set net [string tolower $side]_$net }
       lappend nets $net
     }
     set device($side.$name) [list $model $w $l $count {*}$nets]

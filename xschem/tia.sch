@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {joined to the other TIA's chain} -1690 175 0 0 0.15 0.15 {}
 T {termination, 0.57 V VSG at ss_cold} -1528 -162 0 1 0.15 0.15 {}
 T {10 uA copy} -1272 -162 0 0 0.15 0.15 {}
 T {1 um lifts VGS, margin at ff_hot} -1288 238 0 1 0.15 0.15 {}
@@ -264,3 +265,6 @@ C {iopin.sym} 2350 55 0 0 {name=p4 lab=out_n}
 C {iopin.sym} -1700 -130 0 1 {name=p5 lab=ibias}
 C {iopin.sym} -1700 -300 0 1 {name=p6 lab=vdd}
 C {iopin.sym} -1700 300 0 1 {name=p7 lab=vss}
+C {iopin.sym} -1700 90 0 1 {name=p8 lab=nbias}
+C {iopin.sym} -1700 125 0 1 {name=p9 lab=pload}
+C {iopin.sym} -1700 160 0 1 {name=p10 lab=vref}
