@@ -10,6 +10,7 @@ CODES = range(8)
 MID_CODE = 4
 SWEEP = "ac dec 100 0.2meg 10meg"
 WANTED, IMAGE = 1, -1
+RIPPLE_BAND_HZ = (1.5e6, 2.5e6)
 
 
 @dataclass
@@ -65,6 +66,14 @@ def rejection_db(response, at=TARGET_HZ):
     """Wanted over image output power of one code at one frequency, in dB."""
     return 10 * math.log10(interpolate(response.frequency, response.wanted, at)
                            / interpolate(response.frequency, response.image, at))
+
+
+def ripple_db(response, band=RIPPLE_BAND_HZ):
+    """Largest over smallest wanted power within the band, in dB; the band's edges are interpolated."""
+    inside = [power for frequency, power in zip(response.frequency, response.wanted) if band[0] < frequency < band[1]]
+    edges = [interpolate(response.frequency, response.wanted, edge) for edge in band]
+    values = inside + edges
+    return 10 * math.log10(max(values) / min(values))
 
 
 def search(responses):
@@ -230,6 +239,7 @@ def main(arguments):
         first = read_response(folder, result.code, FIRST)
         first_centre = centre(first.frequency, first.wanted)
         first_rejection = rejection_db(first)
+        ripple = ripple_db(read_response(folder, result.code))
         imbalance = imbalance_db(folder, result.code)
         leak = leak_db(folder, result.code)
     except (spice.DataError, spice.SimulationError) as error:
@@ -242,6 +252,7 @@ def main(arguments):
     print(f"fc_mhz = {result.centre_hz / 1e6:.4f}")
     print(f"fc_untrimmed_mhz = {result.untrimmed_hz / 1e6:.4f}")
     print(f"ir_db = {result.rejection_db:.3f}")
+    print(f"ripple_db = {ripple:.3f}")
     print(f"first_fc_mhz = {first_centre / 1e6:.4f}")
     print(f"first_ir_db = {first_rejection:.3f}")
     print(f"stage_ir_db = {result.rejection_db - first_rejection:.3f}")

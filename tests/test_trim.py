@@ -181,3 +181,23 @@ def test_search_writes_both_places():
                  trim.first_phasor_name(3, trim.WANTED), trim.phasor_name(3, trim.WANTED), trim.table_name(3, trim.IMAGE)):
         assert any(line.startswith("wrdata") and line.split()[1] == name for line in lines)
     assert "let vi = v(first_ip) - v(first_in)" in lines and "let vi = v(out_ip) - v(out_in)" in lines
+
+
+# PASSBAND RIPPLE
+def test_ripple_of_a_known_response():
+    # Wanted power 1 at 1.5 MHz, 4 at 2 MHz and 2 at 2.5 MHz on a log-spaced sweep that holds all
+    # three: 10 log10(4 / 1) = 6.0206 dB. Points outside the band do not count.
+    response = trim.Response([1e6, 1.5e6, 2e6, 2.5e6, 3e6], [100, 1, 4, 2, 0.01], [1, 1, 1, 1, 1])
+    assert trim.ripple_db(response) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_ripple_interpolates_the_band_edges():
+    # Power 1 at 1 MHz and 4 at 4 MHz, so 1.5 and 2.5 MHz read 1.5^(log 4 / log 4) = 1.5 and 2.5:
+    # 10 log10(2.5 / 1.5) = 2.2185 dB.
+    response = trim.Response([1e6, 4e6], [1, 4], [1, 1])
+    assert trim.ripple_db(response) == pytest.approx(2.2185, abs=1e-4)
+
+
+def test_ripple_outside_the_sweep_fails():
+    with pytest.raises(spice.DataError, match="outside"):
+        trim.ripple_db(trim.Response([1.6e6, 4e6], [1, 4], [1, 1]))
