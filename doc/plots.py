@@ -13,10 +13,10 @@ import matplotlib.pyplot as plt
 # Run as a file from make, so the project root goes on the path for hayrick.
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hayrick import noise, spice  # noqa: E402
+from hayrick import noise, spice, trim  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-PLOTS = ("s11", "nf_if", "centre_code", "image_rejection")
+PLOTS = ("s11", "nf_if", "centre_code", "image_rejection", "passband")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 SIZE_INCH, DPI = (8, 5), 100
 
@@ -193,6 +193,34 @@ def plot_image(records, corners, out):
     save(figure, out / "image_rejection.png")
 
 
+# PASSBAND
+def plot_passband(runs, corners, out):
+    """The whole baseband's and the first stage's wanted and image power at the picked code, from
+    the trim search's tables, each normalised to its wanted power at 2 MHz."""
+    figure, axes = new_figure()
+    axes.axvspan(*[edge / 1e6 for edge in trim.RIPPLE_BAND_HZ], color="0.93", label="1.5 to 2.5 MHz")
+    for corner in corners:
+        folder = run_folder(runs, "trim", corner)
+        _, code = trim_log(folder)
+        for place, style, name in ((trim.OUTPUT, "-", "whole"), (trim.FIRST, ":", "first stage")):
+            response = trim.read_response(folder, code, place)
+            reference = trim.interpolate(response.frequency, response.wanted, trim.TARGET_HZ)
+            mhz = [frequency / 1e6 for frequency in response.frequency]
+            axes.plot(mhz, [10 * math.log10(power / reference) for power in response.wanted], color=COLOURS[corner],
+                      linestyle=style, label=f"{corner} {name}, code {code}" if place == trim.OUTPUT or corner == "tt" else None)
+            if place == trim.OUTPUT:
+                axes.plot(mhz, [10 * math.log10(power / reference) for power in response.image], color=COLOURS[corner],
+                          linestyle="--", linewidth=0.8)
+    axes.set_xscale("log")
+    axes.set_xlim(0.5, 8)
+    axes.set_ylim(-60, 5)
+    axes.set_xlabel("IF (MHz)")
+    axes.set_ylabel("Output power against the wanted channel at 2 MHz (dB)")
+    axes.set_title("Wanted (solid) and image (dashed) response at the picked code, transistors")
+    axes.legend(fontsize="x-small", ncol=2)
+    save(figure, out / "passband.png")
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="Datasheet plots from sign-off run folders and model records")
     parser.add_argument("--runs", required=True, help="folder given to signoff sim --out")
@@ -223,6 +251,8 @@ def main(arguments):
             plot_centre(options.runs, CORNERS, out)
         if "image_rejection" in chosen:
             plot_image(options.records, CORNERS, out)
+        if "passband" in chosen:
+            plot_passband(options.runs, CORNERS, out)
     except (PlotError, spice.DataError) as error:
         raise SystemExit(f"plots: {error}") from None
 
