@@ -1,7 +1,8 @@
-* hayrick-front loop stability: LNTA level loop, TIA boost and bias loops, second-order stage's common-mode loops
+* hayrick-front loop stability: LNTA level loop, TIA boost and bias loops
 .include benches/sources.spice
 
 xdut in_ip in_in in_qp in_qn first_ip first_in first_qp first_qn t0 t1 t2 ibias vdd vss baseband
+* The second-order stage loads the baseband; its own loops have a bench of their own.
 xstage first_ip first_in first_qp first_qn out_ip out_in out_qp out_qn t0 t1 t2 ibias_stage vdd vss complex_biquad
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -62,13 +63,8 @@ ibp 0 in_ip pwl(0 0 100n 0 101n 0.2u)
 ibn in_in 0 pwl(0 0 100n 0 101n 0.2u)
 icp 0 in_ip pwl(0 0 1u 0 2u 0.2u)
 icn 0 in_in pwl(0 0 1u 0 2u 0.2u)
-* Common-mode steps of 0.5 uA into the stage's first node at 1 us and its output node at 5 us
-is1p 0 xstage.i1p pwl(0 0 1u 0 1.01u 0.5u)
-is1n 0 xstage.i1n pwl(0 0 1u 0 1.01u 0.5u)
-is2p 0 out_ip pwl(0 0 5u 0 5.01u 0.5u)
-is2n 0 out_in pwl(0 0 5u 0 5.01u 0.5u)
 
-.tran 0.2n 9u
+.tran 0.2n 6u
 .meas tran lnta_start find v(xlnta.pfeed) at=99n
 .meas tran lnta_max max v(xlnta.pfeed) from=100n to=5u
 .meas tran lnta_min min v(xlnta.pfeed) from=100n to=5u
@@ -84,13 +80,3 @@ is2n 0 out_in pwl(0 0 5u 0 5.01u 0.5u)
 .meas tran bias_min min v(xdut.xtia_i.cmfb) from=1u to=5u
 .meas tran bias_end avg v(xdut.xtia_i.cmfb) from=5.5u to=6u
 .meas tran bias_overshoot_pct param='(bias_end > bias_start ? (bias_max - bias_end) : (bias_end - bias_min)) / abs(bias_end - bias_start) * 100'
-.meas tran stage1_start find v(xstage.cmfbi1) at=0.99u
-.meas tran stage1_max max v(xstage.cmfbi1) from=1u to=4.5u
-.meas tran stage1_min min v(xstage.cmfbi1) from=1u to=4.5u
-.meas tran stage1_end avg v(xstage.cmfbi1) from=4.5u to=5u
-.meas tran stage_cmfb1_overshoot_pct param='(stage1_end > stage1_start ? (stage1_max - stage1_end) : (stage1_end - stage1_min)) / abs(stage1_end - stage1_start) * 100'
-.meas tran stage2_start find v(xstage.cmfbi2) at=4.99u
-.meas tran stage2_max max v(xstage.cmfbi2) from=5u to=8.5u
-.meas tran stage2_min min v(xstage.cmfbi2) from=5u to=8.5u
-.meas tran stage2_end avg v(xstage.cmfbi2) from=8.5u to=9u
-.meas tran stage_cmfb2_overshoot_pct param='(stage2_end > stage2_start ? (stage2_max - stage2_end) : (stage2_end - stage2_min)) / abs(stage2_end - stage2_start) * 100'

@@ -1,6 +1,7 @@
 import cmath
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -384,13 +385,16 @@ def main(arguments):
         kelvin = spice.corner_kelvin()
     except spice.SimulationError as error:
         raise SystemExit(f"model: {error}") from None
+    pool = ThreadPoolExecutor(1)
     try:
         crf_ff, result, setting = trim.trimmed(trim_template, folder)
         stages = baseband_parameters(folder)
         # Where the search found no centre there is no wanted channel to refer a two-tone product
         # or a transistor gain to, so neither run is made and the model's IIP3 and gain error
-        # stay unmeasured; the chain's transient is the bench's longest run.
+        # stay unmeasured. The chain's transient, the bench's longest run, needs only the code, so
+        # it runs beside the block runs.
         centred = result.code not in result.edges
+        transistors = pool.submit(chain.measure, chain_template, folder, result.code) if centred else None
 
         deck = spice.write_deck(noise_template, folder, noise_commands(), setting, name="model_noise", own_control=False)
         found = dict(spice.figures(spice.run(deck, folder)))
@@ -425,12 +429,14 @@ def main(arguments):
         modelled = rtl.run_both(Path(folder) / "model.params", "figures")
 
         if centred:
-            measured, transistor_gain = chain.measure(chain_template, folder, result.code)
+            measured, transistor_gain = transistors.result()
         model_gain = float(modelled["gain_db"])
     except KeyError as missing:
         raise SystemExit(f"model: no figure {missing}") from None
     except (spice.DataError, spice.SimulationError, rtl.ModelError) as error:
         raise SystemExit(f"model: {error}") from None
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     print(f"code = {result.code}")
     print(f"crf_ff = {crf_ff:.4f}")
