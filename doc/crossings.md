@@ -1,5 +1,9 @@
 # Crossings
 
+The figures below were made on the design before the second-order stage and the joined TIA bias
+chains, and `make crossings` has not been rerun since. The LNTA and mixer are unchanged by those
+steps, and the bias cell only gained the stage's 10 uA output.
+
 Beyond the five signed-off corners, every bench was run once at the crossings that the
 specification's ranges allow, on the extracted baseband with the LNTA, mixer and bias as
 schematics:

@@ -162,6 +162,51 @@ where they miss a row of the specification.
   its gate area would exceed the node's capacitance budget. The untrimmed spread, 1.56 to
   2.62 MHz, stays inside the trim's reach.
 
+- **I/Q amplitude imbalance from each TIA's own bias chain.** The 20-sample trim run at tt found the
+  differential I and Q outputs up to 2.52 dB apart at 2 MHz under the wanted drive (sample 19,
+  12.85 dB image rejection), which would have let the image into the wanted sequence behind any
+  second stage. We reran sample 19's trim deck at its code with copies of the kit's mismatch
+  libraries in which every draw is still taken but applies only to chosen devices. The bias chains
+  of the two TIAs (MB1 to MB4, MR1, RR, MR2) alone gave 2.07 dB and every other device together
+  0.28 dB, and the I TIA's MB3 alone gave 1.29 dB; samples 3 and 1 showed the same. Each TIA set its
+  boost-load current, CM sense tail and reference from its own 4 um / 1 um mirror, so an offset
+  there moved that TIA's input level and gain alone. The two chains are now joined at nbias, pload
+  and vref (each TIA holds half of one chain), so an offset moves I and Q together. The worst of 20
+  samples on the extracted baseband read 0.35 dB before the second stage went in, and the chain's
+  own draws moved it by less than 0.001 dB there.
+
+## Second-order stage
+
+- **Input bias resistors load the first stage.** Each input of the stage is AC-coupled through
+  1.5 pF to a pair gate that an 800 kohm rppd holds at vref. Through the coupling capacitor that
+  resistor loads the first stage's high-impedance output by about 1 uS a side, which widened the
+  first stage's pole: its own image rejection fell from 15.6 to about 14.0 dB at tt and its
+  transimpedance at 2 MHz from 422 to 349 kohm. A 3.5 Mohm rhigh in its place gave the first stage
+  14.7 to 15.2 dB back, but the stability bench's common-mode step on the stage's first node then
+  overshot by 26.5 % at tt (27.9 % at ss_cold), although the stage alone driven from ideal sources
+  still showed about 10 %. The rppd's load and substrate capacitance damp a common-mode path
+  through the first stage's output, so the rppd stays until that path is mended. The total
+  image rejection is 41 dB or more at every corner with it.
+- **Swing below the first stage's (two attempts).** The stage alone reaches 1 dB compression at
+  1.16, 1.04, 1.01, 1.18 and 1.03 V pp differential at its input (tt, ss_cold, ss_hot, ff_cold,
+  ff_hot) with 1.05, 0.90, 0.90, 1.06 and 0.95 V pp at its output, short of 1.0 V pp at three
+  corners. Moving the input pairs' gates to vref1 for a wider linear range (0.33 V) pushed the
+  pairs toward triode and lowered the 1 dB input to 0.85 V pp at ss_hot; keeping the gates at vref
+  with a 0.31 V range and 0.3 dB more gain gave 0.96 V pp at ss_hot and a 31.8 % overshoot on the
+  first node's common-mode step. Both were taken out. The compression is set by headroom at the hot
+  and low-supply corners more than by the pairs' linear range. At tt the in-band run
+  (make compression) finds the first stage at 0.48 V of differential amplitude at the whole
+  baseband's 1 dB point, below the stage's own 1 dB input of 0.57 V.
+- **Centre off the first stage's at the hot corners.** With one trim code for both stages the
+  stage peaked 7.5 to 8 % above the first stage at ss_hot and ff_hot, because it drifts 6 to 8 %
+  from cold to hot against the first stage's 19 %. 0.18 pF more fixed capacitance on each node
+  moved the whole baseband's centre from 4.7 to 2.7 % above the first stage's at ss_hot and from
+  4.8 to 3.4 % at ff_hot.
+- **Chain transient too long for CI.** With the stage's 179 devices the chain's 110 ns transient
+  took 12.1 CPU minutes at tt on ngspice's default sparse solver, and the chain runs in both the
+  chain and the model benches at every corner. The transient now uses the KLU solver, which took
+  8.3 CPU minutes with conversion 0.43 % and phase 0.13 degree from the sparse solver's (README).
+
 ## Layout
 
 - **Thick-oxide marker over the n-well.** Tap strips touched the poly end caps, and Magic took the
@@ -247,6 +292,16 @@ where they miss a row of the specification.
   first placed in signoff/, whose every configuration CI must run whole, though the budget is a
   make target outside CI. It is in budget/ now, as the crossings' is in crossings/.
 
+- **Stage loop steps read with the TIA bias step.** The second-order stage's common-mode steps
+  first shared the stability bench, where its first-node step at 1 us fell inside the TIA bias
+  loop's slow common-mode ramp, which reaches the stage's first node through the coupling
+  capacitors. The first node read 11.2 % at tt there against 8.1 % alone, and the bench's 0.2 ns
+  step over 9 us took about 10 minutes a corner. The stage's loops now have a bench of their own
+  behind the extracted baseband, at a 2 ns step (8.28 % against 8.09 % at 0.2 ns, at tt).
+- **Model bench on CI's critical path.** The model bench waited for its trim search, block runs and
+  model before starting the chain's transient, and took 12 to 14 minutes a corner in CI. The
+  transient needs only the picked code, so it now runs beside the block runs.
+
 ## Model
 - **Model gain 2.2 dB above the transistors'.** The first model took i_d as 0.2251 of the
   held-on switch's RF current, but a sixth of the mixer's current circulates in the ring
@@ -278,6 +333,11 @@ where they miss a row of the specification.
 - **Verilator build of 17 MB.** The parameter-name lookup was inlined with its loops unrolled into
   every caller, which took nearly two minutes to compile. The names are now built once into an
   array and the lookup is kept out of line.
+- **Polarity fault passed behind the second stage.** With the first stage's I/Q coupling wired
+  the wrong way, the whole baseband still rejects the image by 10 to 20 dB behind the second-order
+  stage (19.5 dB in the model at tt in a scratch run), which passes the 10 dB rows. The transistor
+  fault now aims at the total row (30 dB) and the model's at its own total on the short
+  model_total bench, which runs the trim search and the model's image rejection only.
 - **A linear model read IIP3 = +29 dBm.** Switching the two strong tones on leaves a trace of a
   tone at 2 MHz after ten time constants. A product below 1e-6 of a tone at the input is now read
   as linear and printed as such.
