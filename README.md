@@ -126,18 +126,22 @@ two tones at +-2 MHz in both simulators. It prints the picked code, the whole ba
 noise parameters that it does not measure are set to placeholders, which it lists, because the
 linear model's image rejection does not depend on them.
 
-The drawn baseband is 333 x 370 um (doc/baseband_layout.png). `signoff run
-signoff/baseband.toml` (kind analog) holds its DRC, its LVS and the common-mode loop gain on
-Magic's extraction as it is, and ends SIGNOFF PASS. The crossing corners are recorded in
-doc/crossings.md.
+The drawn baseband is 331 x 370 um (doc/baseband_layout.png). Its I and Q TIAs share one bias
+chain, drawn on the centre bus between them. `signoff run signoff/baseband.toml` (kind analog)
+holds its DRC, its LVS and the common-mode loop gain on Magic's extraction as it is, and ends
+SIGNOFF PASS. The crossing corners in doc/crossings.md were run on the design before the
+second-order stage and have not been rerun.
 
-Four planted faults guard the built parts. `lnta_ota_inputs_swapped` exchanges the taps at the
+Five planted faults guard the built parts. `lnta_ota_inputs_swapped` exchanges the taps at the
 input pair of the LNTA level loop's OTA, which latches the loop and fails the start-up row at
 every corner. `iq_polarity` wires the I/Q cross-coupling of the complex load with the wrong
-polarity, in the schematic and in the drawn quad alike, so the complex pole turns the other way:
-it fails `image_rejection` on the transistors and, as `iq_polarity_model`, the model's own image
-rejection. `missing_via` drops a via on a gate of the cross-coupled quad, which fails LVS of the
-drawn baseband.
+polarity, in the schematic and in the drawn quad alike, so the first stage's pole turns the other
+way. Behind the second-order stage the whole baseband then still rejects the image by 10 to
+20 dB, so the fault fails `total_image_rejection` (30 dB) on the transistors and, as
+`iq_polarity_model`, the model's own total on the short `model_total` bench.
+`stage_iq_polarity` exchanges the gates of one of the second-order stage's cross-coupled pairs,
+which fails `total_image_rejection`. `missing_via` drops a via on a gate of the cross-coupled
+quad, which fails LVS of the drawn baseband.
 
 ## Using it
 
