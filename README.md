@@ -33,10 +33,10 @@ its extracted netlist (Magic's capacitance extraction, parallel fingers merged),
 mixer, bias cell and second-order stage as schematics with estimated wire loads and the kit's
 junction areas. The model rows come from the real-number SystemVerilog model, run in Icarus and
 Verilator with the parameters of block runs at the same corner. All come from the clean-clone CI
-run of `signoff run signoff/hayrick_front.toml` (kind models) on commit 7b57efa, except the
-second-order stage's common-mode loop rows, which come from `signoff sim
-signoff/hayrick_front.toml stage_stability` at the five corners on the next commit's bench. The
-noise figure is an estimate from `.noise` with the mixer replaced by its small-signal equivalent.
+run of `signoff run signoff/hayrick_front.toml` (kind models) on commit 8b9f171 that is recorded
+below. A clean-clone run of 7b57efa, whose circuits are the same, gave the same figures but for
+the bias loop's and the stage's common-mode rows, whose benches changed after it. The noise
+figure is an estimate from `.noise` with the mixer replaced by its small-signal equivalent.
 Image rejection, the centre and the conversion gain are read at the IP's outputs, behind the
 second-order stage; the first stage's own figures are printed beside them.
 
@@ -75,8 +75,8 @@ second-order stage; the first stage's own figures are printed beside them.
 "Transistors" is the extracted baseband with the other blocks as schematics. The LNTA's common-gate
 sources are fed by source-degenerated current sources, and its level loop trims the PMOS feed
 (doc/noise.md). The level loop's step response is monotonic at four corners and overshoots by
-0.4 % at ff_cold, and the TIA bias loop's is monotonic at every corner (the bench prints -0.06 to
--0.17 %, the last point still a little beyond the window's maximum).
+0.4 % at ff_cold, and the TIA bias loop's is monotonic at every corner (the bench prints -0.03 to
+-0.11 %, the last point still a little beyond the window's maximum).
 
 The 20-sample mismatch runs at tt give a worst image rejection of 31.6 dB for the whole baseband
 (sample 15; at least 25 dB, a project row). There the image's leak into the wanted sequence, which
@@ -162,14 +162,17 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `make compression` | Runs the whole chain at tt at rising source levels at the 20 MHz test IF, and the baseband with the second-order stage at 2 MHz, and prints the 1 dB compression points, the first stage's swing there and the stage's input range (outside CI) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
-`signoff/pending`. In a fresh clone of commit 7ee7e2f with an empty HOME and nothing else running,
-`.ci/run` took 23.5 minutes of wall time and 137 CPU minutes on 8 cores (19.3 minutes for the rows
-of signoff/hayrick_front.toml, 2.5 for its three faults, under one minute for
-signoff/baseband.toml), ended with exit 0 (SIGNOFF PASS for signoff/baseband.toml, SIGNOFF OPEN
-for signoff/hayrick_front.toml) and gave every figure of the tables above. Clones of 065beb1 and
-c1cc360, the same circuits, took 22.0 minutes and, while other simulations shared the machine,
-30.5 minutes, with the same figures. With eight runs sharing the 8 cores, a chain run takes 7 to 9 minutes at one corner on
-the extracted baseband and a model run about 9 (its chain transient included).
+`signoff/pending`. In a fresh clone of commit 8b9f171 with an empty HOME, `.ci/run` took
+32.6 minutes of wall time and 184 CPU minutes on 8 cores (26.8 minutes for the rows of
+signoff/hayrick_front.toml, 2.7 for its four faults, under one minute for signoff/baseband.toml),
+ended with exit 0 (SIGNOFF PASS for signoff/baseband.toml, SIGNOFF OPEN for
+signoff/hayrick_front.toml) and gave every figure of the tables above. Its first 8 minutes shared
+the machine with the model's records being written (one or two simulator processes). That misses
+the 30-minute aim, and the miss stands in `signoff/pending`. A clone of 7b57efa, before the
+second-order stage's loops had a bench of their own and before the model bench ran its chain
+transient beside its block runs, took 45.2 minutes, the last 15 of them beside other simulations.
+signoff starts the runs in the order of the rows, so the model bench, whose chain transient is
+the longest run, starts about 15 minutes in, behind the mismatch samples and the loop benches.
 
 The chain transient stays at `tran 5p 110n` with the configuration's reltol=1e-4, and runs on
 ngspice's KLU solver. The second-order stage's 179 devices made it take 12.1 CPU minutes at tt

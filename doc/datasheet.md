@@ -85,7 +85,7 @@ doc/crossings.md.
 ## Results
 
 Every figure in this section comes from the clean-clone CI run of `signoff run
-signoff/hayrick_front.toml` (kind models) on commit 7b57efa, which ended SIGNOFF OPEN with only
+signoff/hayrick_front.toml` (kind models) on commit 8b9f171, which ended SIGNOFF OPEN with only
 the rows of signoff/pending failing, unless a row names another run. The Source column says what
 was simulated:
 
@@ -133,11 +133,10 @@ second-order stage. Figures in bold miss their limit.
 The mismatch rows are judged at tt alone, as is supply power. The stretch NF row is printed and
 gates nothing. The LNTA level loop's response is monotonic at four corners, and overshoots by
 0.37 % at ff_cold. The TIA bias loop's response is monotonic at every corner (the bench prints
--0.06 to -0.17 %, its last point a little beyond the window's maximum). The start-up bench now
+-0.03 to -0.11 %, its last point a little beyond the window's maximum). The start-up bench now
 also waits for the first stage's outputs, the stage's first nodes and its four common-mode
-feedback gates. The second-order stage's common-mode rows come from `signoff sim
-signoff/hayrick_front.toml stage_stability` at the five corners on the bench of the commit after
-7b57efa, which steps a current into the stage's nodes behind the extracted baseband.
+feedback gates. The second-order stage's common-mode rows come from the stage_stability bench,
+which steps a current into the stage's nodes behind the extracted baseband.
 
 The trim bench prints the first stage's own figures at the picked code beside the whole
 baseband's. The first stage's image rejection is 13.6 to 14.0 dB, below the 15.0 to 15.6 dB it had
