@@ -9,13 +9,12 @@ vss vss 0 0
 iib ibias 0 30u
 iib_stage ibias_stage 0 10u
 
-* TRIM CODE 4
-xtrim t0 t1 t2 trim_pins b0=0 b1=0 b2=1 high={vdd}
-
-* IF SOURCE ADMITTANCE
-* Sized from the C_rf that the control block reads at this bench's own mixer, whose LO pins are low.
-.param ring_length=30u
-xring in_ip in_in in_qp in_qn vss mixer_ring length={ring_length}
+* TRIM CODE AND IF SOURCE ADMITTANCE
+* hayrick.picked sets the code that the trim search picks and the ring from its C_rf probe, whose
+* mixer has its LO pins low as this bench's has.
+.param b0=0 b1=0 b2=1
+xtrim t0 t1 t2 trim_pins b0={b0} b1={b1} b2={b2} high={vdd}
+xring in_ip in_in in_qp in_qn vss mixer_ring
 
 * LOADS
 xloads out_ip out_in out_qp out_qn vss if_loads
@@ -34,35 +33,15 @@ rlo lo 0 50
 rbb_spare vdd ibias_bb 50k
 rbq_spare vdd ibias_bq 100k
 
-* C_RF PROBE
-* As in benches/rf_node.sp: an AC current into the mixer's RF node, and an rppd bar whose voltage
-* gives the sheet resistance (1 um wide, 35 ohm at each end).
-icrf 0 xmixer.rfnode dc 0 ac 1
-xsheet sheet 0 0 rppd w=1u l=20u b=0 m=1
-isheet 0 sheet 10u
-
-.control
-op
-let sheet_ohm = (v(sheet) / 10u - 70) / 20
-set sheet_ohm = $&sheet_ohm
-ac lin 1 2.44g 2.44g
-let crf = imag(1 / v(xmixer.rfnode)) / (2 * pi * 2.44e9)
-let ring_length = (2 / (2.44e9 * crf) - 70) / $sheet_ohm * 1e-6
-let crf_ff = crf * 1e15
-echo "crf_ff = $&crf_ff"
-alterparam ring_length = $&ring_length
-reset
-destroy all
-.endc
-
 * STEPS
 * A 2 uA step into the LNTA output at 100 ns drives its level loop.
 ilnta 0 lnta_out pwl(0 0 100n 0 101n 2u)
-* A fast differential step at 100 ns drives the boost loop, a slow common-mode step at 1 us the bias loop.
+* A differential step at 100 ns drives the boost loop, a common-mode step at 1 us the bias loop,
+* after the boost loop has settled. Both have 1 ns edges.
 ibp 0 in_ip pwl(0 0 100n 0 101n 0.2u)
 ibn in_in 0 pwl(0 0 100n 0 101n 0.2u)
-icp 0 in_ip pwl(0 0 1u 0 2u 0.2u)
-icn 0 in_in pwl(0 0 1u 0 2u 0.2u)
+icp 0 in_ip pwl(0 0 1u 0 1.001u 0.2u)
+icn 0 in_in pwl(0 0 1u 0 1.001u 0.2u)
 
 .tran 0.2n 6u
 .meas tran lnta_start find v(xlnta.pfeed) at=99n

@@ -273,7 +273,16 @@ where they miss a row of the specification.
   to swap the gates of MA and MB.
 - **Stability probes lost in a command bench.** Run through hayrick.ring, the stability deck
   asked for v(xdut.xtia_i.boost_p), which the extracted baseband names xtia_i_boost_p, and every
-  measure failed. signoff maps such probes in a deck only, so the stability bench stays a deck.
+  measure failed. signoff maps such probes in a deck only, so the stability bench stayed a deck
+  until it needed the trim search's code. hayrick.picked now renames a probe x.a.b to x.a_b where
+  the netlist holds that flattened net, and unit cases check both netlists.
+- **Bias loop judged on a ramp at code 4.** The stability bench drove the TIA bias loop with a
+  common-mode current ramp of 1 us, about eight periods of the loop's ring, and held code 4 at
+  every corner. A ramp that slow shows no overshoot in a loop that is not nearly unstable, so the
+  bench printed -0.03 to -0.11 % while a step overshot by 24 to 30 %. The step now has a 1 ns
+  edge, 0.9 us after the boost loop's step, and hayrick.picked runs the trim search first and
+  sets its code. A unit case runs the bench's own steps and reads on a loop of damping 0.4
+  (25.38 % worked by hand, 25.38 % read).
 
 - **Input-impedance ammeters shorted the RF half.** The first ammeters for zin_ohm named the
   baseband's inputs tia_ip and so on, which the noise deck's RF half already uses for its
