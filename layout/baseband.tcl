@@ -15,10 +15,10 @@ set devices {
   tia  MAP   nmos 5     1      1  sense   out_p   tail
   tia  MAN   nmos 5     1      1  sense   out_n   tail
   tia  MAR   nmos 10    1      2  refside vref    tail
-  tia  MPA   pmos 80    2      8  sense   sense   vdd
-  tia  MPB   pmos 80    2      8  refside refside vdd
-  tia  MPC   pmos 80    2      8  cmfb    sense   vdd
-  tia  MPD   pmos 80    2      8  nsub    refside vdd
+  tia  MPA   pmos 28    0.5    4  sense   sense   vdd
+  tia  MPB   pmos 28    0.5    4  refside refside vdd
+  tia  MPC   pmos 28    0.5    4  cmfb    sense   vdd
+  tia  MPD   pmos 28    0.5    4  nsub    refside vdd
   tia  MND   nmos 2.3   1      1  nsub    nsub    vss
   tia  MNE   nmos 1.15  1      1  cmfb    nsub    vss
   tia  M5D   nmos 1     1      1  cmfb    cmfb    vss

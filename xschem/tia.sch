@@ -17,7 +17,7 @@ T {10 uA loop tail, as MB2} 1088 258 0 0 0.15 0.15 {}
 T {narrow and 1 um, VGS gives the pair its margin} 828 118 0 0 0.15 0.15 {}
 T {narrow and 1 um, VGS gives the pair its margin} 1088 118 0 0 0.15 0.15 {}
 T {matches the sense pair} 1348 118 0 0 0.15 0.15 {}
-T {wide 2 um mirror, low VSG for the sense pair} 812 -162 0 1 0.15 0.15 {}
+T {short: gate pole far above the crossover; wide: low VSG, margin for MAR} 812 -162 0 1 0.15 0.15 {}
 T {balances the pair} 1332 -162 0 1 0.15 0.15 {}
 T {copies the sense current} 1028 -162 0 0 0.15 0.15 {}
 T {copies the reference-side current} 1548 -162 0 0 0.15 0.15 {}
@@ -209,10 +209,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1060 220 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 80 0 0 {name=MAP l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 80 0 0 {name=MAN l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 80 0 0 {name=MAR l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 1 {name=MPA l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -200 0 1 {name=MPB l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPC l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -200 0 0 {name=MPD l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 1 {name=MPA l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -200 0 1 {name=MPB l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MPC l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -200 0 0 {name=MPD l=0.5u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 1 {name=MND l=1u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 220 0 0 {name=MNE l=1u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 220 0 0 {name=M5D l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -28,7 +28,7 @@ corner). A 3-bit capacitor trim on pins sets the centre of both complex stages.
 ```
 
 The LNTA, mixer, bias cell and the second-order stage (complex_biquad) are xschem schematics. The
-baseband (both TIAs and the complex load) is drawn in Magic, 331 x 370 um, and every figure below
+baseband (both TIAs and the complex load) is drawn in Magic, 311 x 368 um, and every figure below
 simulates its extracted netlist. The first stage's I and Q TIAs share one bias chain (nbias,
 pload and vref), so a mismatch offset in it moves I and Q together.
 
@@ -122,7 +122,7 @@ second-order stage. Figures in bold miss their limit.
 | Whole chain, Q against I at the TIA inputs (deg) | 80 to 100 | 89.13 | 88.71 | 89.08 | 90.60 | 89.27 | chain | mixed |
 | LNTA level loop, step overshoot (%) | <= 20 | 0.00 | 0.00 | 0.00 | 0.37 | 0.00 | stability | mixed |
 | TIA boost loop, step overshoot (%) | <= 20 | 7.02 | 8.62 | 5.06 | 10.60 | 5.37 | stability | mixed |
-| TIA bias loop, step overshoot (%) | <= 20 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | stability | mixed |
+| TIA bias loop, step overshoot (%) | <= 20 | 5.96 | 8.23 | 10.36 | 5.98 | 4.55 | stability | mixed |
 | Stage first node, common-mode step overshoot (%, project row) | <= 20 | 8.28 | 8.17 | 5.52 | 12.64 | 9.06 | stage_stability | extracted |
 | Stage output node, common-mode step overshoot (%, project row) | <= 20 | 13.96 | 11.62 | 15.20 | 12.52 | 17.80 | stage_stability | extracted |
 | Power-up to settled operating point (us) | <= 20 | 4.35 | 5.69 | 6.32 | 2.95 | 3.40 | startup | mixed |
@@ -132,8 +132,8 @@ second-order stage. Figures in bold miss their limit.
 
 The mismatch rows are judged at tt alone, as is supply power. The stretch NF row is printed and
 gates nothing. The LNTA level loop's response is monotonic at four corners, and overshoots by
-0.37 % at ff_cold. The TIA bias loop's response is monotonic at every corner (the bench prints
--0.03 to -0.11 %, its last point a little beyond the window's maximum). The start-up bench now
+0.37 % at ff_cold. The TIA bias loop is stepped by a common-mode current with a 1 ns edge at the
+code that the trim search picks, and read at its actuator (cmfb). The start-up bench now
 also waits for the first stage's outputs, the stage's first nodes and its four common-mode
 feedback gates. The second-order stage's common-mode rows come from the stage_stability bench,
 which steps a current into the stage's nodes behind the extracted baseband.

@@ -111,7 +111,8 @@ where they miss a row of the specification.
 
 - **CM sense pair margin.** Its drain-source voltage is a VSG of the load plus a VGS less a VSG of
   the mirror, which does not follow vdd, so it was smallest at ff_hot (0.044 V). A 5/1 um pair,
-  10/1 um reference device and 80/2 um PMOS mirrors give 0.126 V.
+  10/1 um reference device and 80/2 um PMOS mirrors gave 0.126 V (the mirrors are 28/0.5 um now,
+  for the bias loop's step, below).
 - **NMOS diodes at ff_hot.** At 85 C and long L their threshold is only 0.13 to 0.15 V, so the
   devices they feed lost margin (MB2 0.062 V). The mirrors now run at L = 1 um and higher
   current density, and the worst baseband device keeps 0.106 V.
@@ -174,6 +175,34 @@ where they miss a row of the specification.
   and vref (each TIA holds half of one chain), so an offset moves I and Q together. The worst of 20
   samples on the extracted baseband read 0.35 dB before the second stage went in, and the chain's
   own draws moved it by less than 0.001 dB there.
+
+- **TIA bias loop rang on a step.** A 1 ns common-mode step of 0.2 uA into each I TIA input
+  overshot at cmfb by 23.9 to 30.1 % at the picked codes (ss_cold worst), and the first stage's
+  output common mode by 40 and 45 % at tt and ss_cold, against the 20 % row. The loop gain, cut common-mode at the
+  sense pair's gates, has 11 to 13 dB at DC and crosses at 4.7 to 6.9 MHz with 52 to 60 degrees
+  of margin. We first took cmfb (CM, M5D) and the load nodes for the two poles, but a larger CM
+  made it worse, so the 80 / 2 um sense mirrors MPA to MPD (160 um2 of gate each) set the
+  slowest pole. Overshoot at cmfb on scratch copies of the extracted netlist with device lines
+  edited (tt, ss_cold, ss_hot, picked codes, step 0.3 us into a 3 us run):
+
+  | Attempt | tt | ss_cold | ss_hot |
+  |---|---|---|---|
+  | as drawn (CM 5.77 um square, mirrors 80 / 2 um) | 27.2 | 30.8 | |
+  | CM 11.5 um square | 32.4 | 36.4 | |
+  | CM 23.1 um square | 40.9 | 44.7 | |
+  | mirrors 40 / 1 um | 13.5 | 16.5 | 18.2 |
+  | mirrors 30 / 0.75 um | 10.4 | 13.2 | 15.2 |
+  | mirrors 20 / 0.5 um | 8.1 | 10.5 | 12.8 |
+
+  The mirrors are now 28 / 0.5 um, drawn and extracted. 20 / 0.5 um took the reference device
+  MAR to 0.105 V beyond saturation at ff_hot, and the wider mirror lowers their VSG and gives it
+  back (0.106 V is the worst baseband device, the nbias diode, as before). The loop now has 74 to
+  79 degrees of margin at 5.4 to 8.2 MHz, the stability bench reads 4.5 to 10.4 % (ss_hot worst),
+  and the first stage's I/Q common-mode loop fell by 4.2 to 10.1 dB. The 20 mismatch samples at
+  tt hold: image rejection 32.0 dB, I/Q imbalance 0.37 dB and CM loop gain -21.4 dB at worst. At
+  ff_cold with code 0, which the trim search visits but never picks there, the step still
+  overshoots by 31 % (56 % before). The I/Q common-mode coupling through the joined bias chain was
+  not isolated in these runs.
 
 ## Second-order stage
 
