@@ -199,7 +199,7 @@ breaks `.noise`, so it is set in the chain deck alone.
 | rf_in | in | Antenna input at the pad, matched to 50 ohm with the bond wire |
 | lo_0, lo_90, lo_180, lo_270 | in | LO phases, 0 to vdd, 25 % duty, AC-coupled inside |
 | trim0, trim1, trim2 | in | Trim word of the complex load and the second-order stage, static CMOS levels |
-| iref | in | 10 uA reference current |
+| iref | in | 10 uA reference current, from a source with 1 Mohm from iref to vss |
 | out_ip, out_in, out_qp, out_qn | out | Differential I and Q at the IF from the second-order stage, for a 0.2 pF load |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

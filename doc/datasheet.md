@@ -52,7 +52,7 @@ below unity. It draws about 0.28 mA at tt from its own 10 uA reference (ibias_bq
 | rf_in | in | RF, AC-coupled inside | Antenna input, matched to 50 ohm by the bond wire (about 2.7 nH, Q of 10) and the pad's shunt capacitance |
 | lo_0, lo_90, lo_180, lo_270 | in | 0 to vdd, 25 % wide at half swing, 2.44 GHz | LO phases, AC-coupled to the switch gates inside |
 | trim0, trim1, trim2 | in | static, 0 or vdd | Trim word of the complex load and the second-order stage, trim0 the LSB. A higher code adds capacitance and lowers the centre |
-| iref | in | 10 uA into the pin | Reference current for every block. At zero the IP is off |
+| iref | in | 10 uA from a source with 1 Mohm from iref to vss | Reference current for every block. At zero the IP is off |
 | out_ip, out_in | out | common mode held by the stage's output feedback, about 0.41 vdd | Differential I at the IF, for 0.2 pF on each pin |
 | out_qp, out_qn | out | as out_ip | Differential Q at the IF, for 0.2 pF on each pin |
 | vdd | supply | 1.08 to 1.32 V | Supply |
@@ -61,8 +61,8 @@ below unity. It draws about 0.28 mA at tt from its own 10 uA reference (ibias_bq
 The wanted channel lies 2 MHz above the LO. lo_0, lo_90, lo_180 and lo_270 switch the RF node into
 the TIA inputs of I+, Q+, I- and Q-, so Q leads I by 90 degrees for the wanted channel and both
 complex stages pass that sequence. The benches drive every LO pin through 50 ohm with 25 ps
-edges, the trim pins through 1 kohm, and iref with 1 Mohm in parallel. These are the conditions
-under which every figure below holds.
+edges, the trim pins through 1 kohm, and iref from 10 uA with its 1 Mohm from iref to vss. These
+are the conditions under which every figure below holds.
 
 ## Operating conditions
 
@@ -272,8 +272,9 @@ centre as the peak of the whole baseband's wanted response, and picks the code n
 
 The second-order stage drifts 6 to 8 % from cold to hot at a fixed code against the first stage's
 19 %, so the two centres part by up to 3.4 % at the picked code (ff_hot). ff_cold needs the last
-code and lands at 2.124 MHz. The trim word is static and is set by the SoC. In the benches it is
-the code that the search picks at each corner.
+code and lands at 2.124 MHz. A reference current above the benches' moves the ff_cold centre above
+2.2 MHz, which no code brings back, as it did with the 1 Mohm tied to vdd. The trim word is static
+and is set by the SoC. In the benches it is the code that the search picks at each corner.
 
 ## Plots
 
