@@ -33,44 +33,42 @@ its extracted netlist (Magic's capacitance extraction, parallel fingers merged),
 mixer, bias cell and second-order stage as schematics with estimated wire loads and the kit's
 junction areas. The model rows come from the real-number SystemVerilog model, run in Icarus and
 Verilator with the parameters of block runs at the same corner. All come from the clean-clone CI
-run of `signoff run signoff/hayrick_front.toml` (kind models) on commit 8b9f171 that is recorded
-below. A clean-clone run of 7b57efa, whose circuits are the same, gave the same figures but for
-the bias loop's and the stage's common-mode rows, whose benches changed after it. The noise
-figure is an estimate from `.noise` with the mixer replaced by its small-signal equivalent.
+run of `signoff run signoff/hayrick_front.toml` (kind models) on commit 22a35e5 that is recorded
+below. The noise figure is an estimate from `.noise` with the mixer replaced by its small-signal equivalent.
 Image rejection, the centre and the conversion gain are read at the IP's outputs, behind the
 second-order stage; the first stage's own figures are printed beside them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Conversion gain (dB) | >= 40 | 51.7 | 51.8 | 50.4 | 51.9 | 51.4 | transistors |
-| Gain implied by the noise bench (dB, for comparison) | | 52.3 | 52.3 | 51.4 | 52.2 | 52.1 | estimate |
+| Gain implied by the noise bench (dB, for comparison) | | 52.3 | 52.3 | 51.3 | 52.2 | 52.0 | estimate |
 | Integrated NF, 1.5 to 2.5 MHz (dB, estimate) | <= 9 | 6.86 | 6.07 | 8.33 | 5.62 | 7.49 | estimate |
 | Integrated NF at 1.08 V (dB, estimate) | <= 9 (project row) | | | | | 8.13 | estimate |
-| TIA input impedance at 2 MHz, one side (ohm) | report | 806 | 789 | 1249 | 487 | 918 | transistors |
+| TIA input impedance at 2 MHz, one side (ohm) | report | 800 | 787 | 1244 | 482 | 909 | transistors |
 | S11, 2.40 to 2.48 GHz (dB) | <= -9 | -27.8 | -24.2 | -20.7 | -19.5 | -29.1 | transistors |
 | Image rejection after trim, whole baseband (dB) | >= 10; >= 30 (project row) | 41.8 | 41.9 | 40.9 | 41.1 | 41.1 | transistors |
 | Image rejection of the first stage alone (dB) | report | 14.0 | 13.9 | 13.6 | 13.7 | 13.8 | transistors |
 | Image rejection of the second-order stage alone (dB) | >= 25 (project row) | 27.8 | 28.0 | 27.4 | 27.4 | 27.2 | transistors |
 | Trim code picked | | 4 | 3 | 1 | 7 | 5 | transistors |
-| Trimmed centre, whole baseband (MHz) | 1.8 to 2.2 | 1.93 | 1.95 | 2.01 | 2.12 | 2.01 | transistors |
-| Trimmed centre, first stage (MHz) | report | 1.92 | 1.97 | 1.96 | 2.15 | 1.94 | transistors |
-| Untrimmed centre, code 4 (MHz) | report | 1.93 | 1.78 | 1.54 | 2.53 | 2.14 | transistors |
-| Ripple of the wanted response, 1.5 to 2.5 MHz (dB) | report | 2.37 | 2.56 | 3.12 | 3.53 | 3.44 | transistors |
+| Trimmed centre, whole baseband (MHz) | 1.8 to 2.2 | 1.94 | 1.96 | 2.01 | 2.14 | 2.01 | transistors |
+| Trimmed centre, first stage (MHz) | report | 1.93 | 1.98 | 1.96 | 2.17 | 1.96 | transistors |
+| Untrimmed centre, code 4 (MHz) | report | 1.94 | 1.79 | 1.54 | 2.54 | 2.14 | transistors |
+| Ripple of the wanted response, 1.5 to 2.5 MHz (dB) | report | 2.41 | 2.53 | 3.14 | 3.57 | 3.50 | transistors |
 | Switched capacitance at the RF node (fF) | <= 100 (project row) | 94.9 | 91.8 | 94.8 | 88.3 | 89.8 | transistors |
-| I/Q common-mode loop gain, first stage (dB) | <= -10 | -16.5 | -18.3 | -16.1 | -16.2 | -14.7 | transistors |
+| I/Q common-mode loop gain, first stage (dB) | <= -10 | -23.3 | -24.6 | -20.4 | -26.3 | -21.6 | transistors |
 | I/Q common-mode loop gain, second-order stage (dB) | <= -10 (project row) | -20.1 | -22.7 | -18.6 | -22.6 | -17.2 | transistors |
-| Q against I at the TIA inputs (deg) | 80 to 100 | 89.1 | 88.7 | 89.1 | 90.6 | 89.3 | transistors |
+| Q against I at the TIA inputs (deg) | 80 to 100 | 90.0 | 89.7 | 89.4 | 90.4 | 89.8 | transistors |
 | Supply power (mW) | <= 2.8 at tt | 2.22 | | | | | transistors |
 | LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.4 | 0.0 | transistors |
-| TIA boost loop overshoot (%) | <= 20 | 7.0 | 8.6 | 5.1 | 10.6 | 5.4 | transistors |
+| TIA boost loop overshoot (%) | <= 20 | 7.2 | 8.2 | 3.8 | 10.8 | 5.7 | transistors |
 | TIA bias loop overshoot (%) | <= 20 | 6.0 | 8.2 | 10.4 | 6.0 | 4.5 | transistors |
-| Stage first-node CM loop overshoot (%) | <= 20 (project row) | 8.3 | 8.2 | 5.5 | 12.6 | 9.1 | transistors |
+| Stage first-node CM loop overshoot (%) | <= 20 (project row) | 8.3 | 8.2 | 5.6 | 12.7 | 9.1 | transistors |
 | Stage output-node CM loop overshoot (%) | <= 20 (project row) | 14.0 | 11.6 | 15.2 | 12.5 | 17.8 | transistors |
 | Start-up (us) | <= 20 | 4.3 | 5.7 | 6.3 | 2.9 | 3.4 | transistors |
 | Smallest margin beyond saturation (V) | >= 0.1 (project row) | **-0.046** | **-0.057** | **-0.084** | **-0.017** | **-0.070** | transistors |
-| Model against transistor gain (dB) | <= 1 | 0.61 | 0.48 | 0.82 | 0.40 | 0.70 | model and transistors |
-| Out-of-band IIP3, tones 100 and 198 MHz from the LO (dBm) | >= -12 (stretch) | -7.1 | -8.2 | -7.9 | -9.9 | -6.2 | model |
-| Image rejection after trim, model, whole baseband (dB) | >= 10 and >= 30 (project rows) | 42.0 | 42.2 | 41.4 | 41.4 | 41.4 | model |
+| Model against transistor gain (dB) | <= 1 | 0.64 | 0.47 | 0.83 | 0.35 | 0.69 | model and transistors |
+| Out-of-band IIP3, tones 100 and 198 MHz from the LO (dBm) | >= -12 (stretch) | -7.1 | -8.2 | -7.9 | -9.9 | -6.1 | model |
+| Image rejection after trim, model, whole baseband (dB) | >= 10 and >= 30 (project rows) | 42.0 | 42.2 | 41.3 | 41.4 | 41.3 | model |
 
 "Transistors" is the extracted baseband with the other blocks as schematics. The LNTA's common-gate
 sources are fed by source-degenerated current sources, and its level loop trims the PMOS feed
@@ -78,18 +76,17 @@ sources are fed by source-degenerated current sources, and its level loop trims 
 0.4 % at ff_cold. The TIA bias loop is stepped by a common-mode current with a 1 ns edge at the
 code that the trim search picks, and its actuator (cmfb) overshoots by 4.5 to 10.4 %.
 
-The 20-sample mismatch runs at tt give a worst image rejection of 31.6 dB for the whole baseband
-(sample 15; at least 25 dB, a project row). There the image's leak into the wanted sequence, which
-the trim bench prints, lies 32.1 dB below the wanted response, against 65 dB or more at the
+The 20-sample mismatch runs at tt give a worst image rejection of 32.0 dB for the whole baseband
+(sample 6; at least 25 dB, a project row). There the image's leak into the wanted sequence, which
+the trim bench prints, lies 32.5 dB below the wanted response, against 65 dB or more at the
 nominal corners, so the leak sets the worst sample. The worst first-stage I/Q amplitude imbalance
-is 0.36 dB (at most 1 dB, a project row; 2.5 dB before the TIAs' bias chains were joined), and the
-worst
-common-mode loop gains of -15.2 dB for the first stage and -19.9 dB for the second-order stage.
-The chain bench also prints the RF-to-TIA conversion (1.11 mS at tt, 0.81 mS at ss_hot), the
-transimpedance at 2 MHz to the IP's outputs (348 kohm at tt) and the largest switch VGS of the
-run (1.11 V at tt, 1.23 V at ff_cold). The gain that the noise bench's two runs imply lies 0.3 to
-0.9 dB above chain's, because its held-on switch converts a little more of the RF current than
-the switching mixer does (doc/failures.md). The noise figure holds at every corner, and tt meets
+is 0.37 dB, in the same sample (at most 1 dB, a project row; 2.5 dB before the TIAs' bias chains
+were joined), and the worst common-mode loop gains are -21.4 dB for the first stage and -19.9 dB
+for the second-order stage. The chain bench also prints the RF-to-TIA conversion (1.10 mS at tt,
+0.81 mS at ss_hot), the transimpedance at 2 MHz to the IP's outputs (347 kohm at tt) and the
+largest switch VGS of the run (1.11 V at tt, 1.23 V at ff_cold). The gain that the noise bench's
+two runs imply lies 0.3 to 0.9 dB above chain's, because its held-on switch converts a little
+more of the RF current than the switching mixer does (doc/failures.md). The noise figure holds at every corner, and tt meets
 the 7.5 dB stretch. Figures in bold miss their limit and stand in `signoff/pending` with their
 reasons. The margin row misses in the LNTA stack, which cannot give two current-source feeds and
 four stack devices 0.1 V each in 1.08 V, and in the lo_bias generator (doc/failures.md). Every
@@ -114,7 +111,7 @@ model in both simulators (which must print the same figures), and runs the chain
 the picked code beside those block runs, since it needs only the code. Z_T at 2 MHz comes, as in
 the chain bench, from the search's sweep of that code. Where the search finds no centre, there is
 no wanted channel, so the bench makes neither the two-tone run nor the chain and leaves the gain
-error and the IIP3 unmeasured. The model's gain lies within 0.82 dB of the transistors' at every
+error and the IIP3 unmeasured. The model's gain lies within 0.83 dB of the transistors' at every
 corner. The model's records (the image-rejection sweep of every code, whole baseband and first
 stage, and the two-tone records at every corner) are in `records/`, and the datasheet is
 doc/datasheet.md.
@@ -162,17 +159,18 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `make compression` | Runs the whole chain at tt at rising source levels at the 20 MHz test IF, and the baseband with the second-order stage at 2 MHz, and prints the 1 dB compression points, the first stage's swing there and the stage's input range (outside CI) |
 
 `.ci/run` installs the Python packages of `requirements.txt`, runs `make test` and prints
-`signoff/pending`. In a fresh clone of commit 8b9f171 with an empty HOME, `.ci/run` took
-32.6 minutes of wall time and 184 CPU minutes on 8 cores (26.8 minutes for the rows of
-signoff/hayrick_front.toml, 2.7 for its four faults, under one minute for signoff/baseband.toml),
-ended with exit 0 (SIGNOFF PASS for signoff/baseband.toml, SIGNOFF OPEN for
-signoff/hayrick_front.toml) and gave every figure of the tables above. Its first 8 minutes shared
-the machine with the model's records being written (one or two simulator processes). That misses
-the 30-minute aim, and the miss stands in `signoff/pending`. A clone of 7b57efa, before the
-second-order stage's loops had a bench of their own and before the model bench ran its chain
-transient beside its block runs, took 45.2 minutes, the last 15 of them beside other simulations.
-signoff starts the runs in the order of the rows, so the model bench, whose chain transient is
-the longest run, starts about 15 minutes in, behind the mismatch samples and the loop benches.
+`signoff/pending`. In a fresh clone of commit 22a35e5 with an empty HOME and nothing else running,
+`.ci/run` took 13.8 minutes of wall time and 87 CPU minutes on 8 cores (11.0 minutes for the rows
+of signoff/hayrick_front.toml, 1.2 for its four faults, under one minute for
+signoff/baseband.toml), ended with exit 0 (SIGNOFF PASS for signoff/baseband.toml, SIGNOFF OPEN
+for signoff/hayrick_front.toml) and gave every figure of the tables above. A clone of 8b9f171,
+whose circuits differ only in the TIA's sense mirrors and whose benches only in the stability
+bench (which now runs a trim search as well), took
+32.6 minutes and 184 CPU minutes in an earlier session, with its first 8 minutes shared with other
+simulations. The CPU time of the same work therefore differs about twofold between those two
+runs, and the 30-minute aim holds on the machine as measured now. signoff starts the runs in the
+order of the rows, so the model bench, whose chain transient is the longest run, starts behind
+the mismatch samples and the loop benches.
 
 The chain transient stays at `tran 5p 110n` with the configuration's reltol=1e-4, and runs on
 ngspice's KLU solver. The second-order stage's 179 devices made it take 12.1 CPU minutes at tt
@@ -216,7 +214,7 @@ the TIA inputs of I+, Q+, I- and Q-, so Q leads I by 90 degrees for the wanted c
 | `netlist/` | Hand-written levels above them: baseband, hayrick_front |
 | `benches/` | ngspice testbenches, one per bench of the locked limits, the RF current budget, and their shared sources |
 | `layout/` | Magic script of the baseband layout and its plot |
-| `hayrick/` | Trim-code search, NF-combining script, chain gain, C_rf ring, model parameters and runner, records, noise contributors, saturation margins, finger merge, RF current budget, in-band compression |
+| `hayrick/` | Trim-code search, NF-combining script, chain gain, C_rf ring, decks run at the picked code (stability), model parameters and runner, records, noise contributors, saturation margins, finger merge, RF current budget, in-band compression |
 | `tests/` | Unit tests; `tests/cases/` holds their inputs, written by `tests/cases/make_cases.py` except the hand-written ngspice decks and the model's hand-typed `model_known.params`; `tests/faults/` the planted faults |
 | `signoff/` | Sign-off configurations, the locked limits and the open items |
 | `crossings/` | Configuration of the crossing corners, kept out of sign-off |

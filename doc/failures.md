@@ -294,7 +294,7 @@ where they miss a row of the specification.
   needed gmin stepping of some 250 iterations each time; a trim search took 67 s, of which 60 s
   went to its sixteen operating points, and 15 s without the probe. The probe is now a deck of
   its own (benches/rf_node.sp) whose ring length the bench's deck receives, and the stability
-  deck reads C_rf at its own mixer. A bench run without the ring fails, because lring's default
+  deck read C_rf at its own mixer until it came to run the trim search (below). A bench run without the ring fails, because lring's default
   of zero is not a length that the rppd model accepts.
 - **Fault patch lost with the redrawn schematic.** The OTA-taps fault patch was written against
   the old device grid of lnta.sch and no longer applied once the sheet was redrawn; signoff
