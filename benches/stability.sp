@@ -36,14 +36,25 @@ rbq_spare vdd ibias_bq 100k
 * STEPS
 * A 2 uA step into the LNTA output at 100 ns drives its level loop.
 ilnta 0 lnta_out pwl(0 0 100n 0 101n 2u)
-* A differential step at 100 ns drives the boost loop, a common-mode step at 1 us the bias loop,
-* after the boost loop has settled. Both have 1 ns edges.
+* A differential step at 100 ns drives the boost loop. The bias loop takes three common-mode steps
+* of 0.2 uA with 1 ns edges after the boost loop has settled: into the I TIA's inputs at 1 us, into
+* all four TIA inputs at 3.5 us, which moves the two TIAs' joined loops together, and into the
+* shared vref at 6 us, the loop's own reference. Each step stays on, so each is read from where the
+* one before has settled.
 ibp 0 in_ip pwl(0 0 100n 0 101n 0.2u)
 ibn in_in 0 pwl(0 0 100n 0 101n 0.2u)
 icp 0 in_ip pwl(0 0 1u 0 1.001u 0.2u)
 icn 0 in_in pwl(0 0 1u 0 1.001u 0.2u)
+i4ip 0 in_ip pwl(0 0 3.5u 0 3.501u 0.2u)
+i4in 0 in_in pwl(0 0 3.5u 0 3.501u 0.2u)
+i4qp 0 in_qp pwl(0 0 3.5u 0 3.501u 0.2u)
+i4qn 0 in_qn pwl(0 0 3.5u 0 3.501u 0.2u)
+ivref 0 xdut.vref pwl(0 0 6u 0 6.001u 0.2u)
+* The first stage's output common modes, read without loading them.
+bcmi cm_i 0 v='(v(first_ip) + v(first_in)) / 2'
+bcmq cm_q 0 v='(v(first_qp) + v(first_qn)) / 2'
 
-.tran 0.2n 6u
+.tran 0.2n 8.5u
 .meas tran lnta_start find v(xlnta.pfeed) at=99n
 .meas tran lnta_max max v(xlnta.pfeed) from=100n to=5u
 .meas tran lnta_min min v(xlnta.pfeed) from=100n to=5u
@@ -54,8 +65,32 @@ icn 0 in_in pwl(0 0 1u 0 1.001u 0.2u)
 .meas tran boost_min min v(xdut.xtia_i.boost_p) from=100n to=200n
 .meas tran boost_end avg v(xdut.xtia_i.boost_p) from=250n to=300n
 .meas tran boost_overshoot_pct param='(boost_end > boost_start ? (boost_max - boost_end) : (boost_end - boost_min)) / abs(boost_end - boost_start) * 100'
-.meas tran bias_start find v(xdut.xtia_i.cmfb) at=0.99u
-.meas tran bias_max max v(xdut.xtia_i.cmfb) from=1u to=5u
-.meas tran bias_min min v(xdut.xtia_i.cmfb) from=1u to=5u
-.meas tran bias_end avg v(xdut.xtia_i.cmfb) from=5.5u to=6u
-.meas tran bias_overshoot_pct param='(bias_end > bias_start ? (bias_max - bias_end) : (bias_end - bias_min)) / abs(bias_end - bias_start) * 100'
+* Each bias-loop read: the peak beyond the settled change, from the edge to 2.5 us after it, as a
+* percentage of that change; settled is the mean of the last 0.5 us.
+.meas tran bias_i_start find v(xdut.xtia_i.cmfb) at=0.99u
+.meas tran bias_i_max max v(xdut.xtia_i.cmfb) from=1u to=3.5u
+.meas tran bias_i_min min v(xdut.xtia_i.cmfb) from=1u to=3.5u
+.meas tran bias_i_end avg v(xdut.xtia_i.cmfb) from=3u to=3.5u
+.meas tran bias_i_pct param='(bias_i_end > bias_i_start ? (bias_i_max - bias_i_end) : (bias_i_end - bias_i_min)) / abs(bias_i_end - bias_i_start) * 100'
+.meas tran bias_iq_i_start find v(xdut.xtia_i.cmfb) at=3.49u
+.meas tran bias_iq_i_max max v(xdut.xtia_i.cmfb) from=3.5u to=6u
+.meas tran bias_iq_i_min min v(xdut.xtia_i.cmfb) from=3.5u to=6u
+.meas tran bias_iq_i_end avg v(xdut.xtia_i.cmfb) from=5.5u to=6u
+.meas tran bias_iq_i_pct param='(bias_iq_i_end > bias_iq_i_start ? (bias_iq_i_max - bias_iq_i_end) : (bias_iq_i_end - bias_iq_i_min)) / abs(bias_iq_i_end - bias_iq_i_start) * 100'
+.meas tran bias_iq_q_start find v(xdut.xtia_q.cmfb) at=3.49u
+.meas tran bias_iq_q_max max v(xdut.xtia_q.cmfb) from=3.5u to=6u
+.meas tran bias_iq_q_min min v(xdut.xtia_q.cmfb) from=3.5u to=6u
+.meas tran bias_iq_q_end avg v(xdut.xtia_q.cmfb) from=5.5u to=6u
+.meas tran bias_iq_q_pct param='(bias_iq_q_end > bias_iq_q_start ? (bias_iq_q_max - bias_iq_q_end) : (bias_iq_q_end - bias_iq_q_min)) / abs(bias_iq_q_end - bias_iq_q_start) * 100'
+.meas tran bias_vref_i_start find v(cm_i) at=5.99u
+.meas tran bias_vref_i_max max v(cm_i) from=6u to=8.5u
+.meas tran bias_vref_i_min min v(cm_i) from=6u to=8.5u
+.meas tran bias_vref_i_end avg v(cm_i) from=8u to=8.5u
+.meas tran bias_vref_i_pct param='(bias_vref_i_end > bias_vref_i_start ? (bias_vref_i_max - bias_vref_i_end) : (bias_vref_i_end - bias_vref_i_min)) / abs(bias_vref_i_end - bias_vref_i_start) * 100'
+.meas tran bias_vref_q_start find v(cm_q) at=5.99u
+.meas tran bias_vref_q_max max v(cm_q) from=6u to=8.5u
+.meas tran bias_vref_q_min min v(cm_q) from=6u to=8.5u
+.meas tran bias_vref_q_end avg v(cm_q) from=8u to=8.5u
+.meas tran bias_vref_q_pct param='(bias_vref_q_end > bias_vref_q_start ? (bias_vref_q_max - bias_vref_q_end) : (bias_vref_q_end - bias_vref_q_min)) / abs(bias_vref_q_end - bias_vref_q_start) * 100'
+* The row's figure: the worst of the five reads.
+.meas tran bias_overshoot_pct param='max(max(max(bias_i_pct, bias_iq_i_pct), max(bias_iq_q_pct, bias_vref_i_pct)), bias_vref_q_pct)'
