@@ -22,7 +22,8 @@ set devices {
   tia  MND   nmos 2.3   1      1  nsub    nsub    vss
   tia  MNE   nmos 1.15  1      1  cmfb    nsub    vss
   tia  M5D   nmos 1     1      1  cmfb    cmfb    vss
-  tia  CM    cmim 5.77  5.77   1  cmfb    -       vss
+  tia  RC    rppd 0.5   120    4  cmfb    -       lag
+  tia  CM    cmim 25.82 25.82  1  lag     -       vss
   tia  M3P   nmos 70    1      14 boost_p in_p    vss
   tia  M4P   pmos 100   2      20 boost_p pload   vdd
   tia  M1P   nmos 40    2      8  out_p   boost_p in_p
@@ -324,7 +325,7 @@ set rows [list \
   [list nmos 0 [whole I.MAP I.MAN I.M5P I.M5N I.MAR I.M5D]] \
   [list nmos 0 [whole I.MT I.MB2 I.MB3 I.MR1 I.MND I.MNE]] \
   {*}[input_caps] \
-  [list rppd 0 [whole L.RD I.RR L.RXA L.RIA1 L.RIA2 L.RREIP L.RREIN L.RNGIP L.RNGIN]] \
+  [list rppd 0 [whole L.RD I.RR I.RC L.RXA L.RIA1 L.RIA2 L.RREIP L.RREIN L.RNGIP L.RNGIN]] \
 ]
 
 # CELLS AND TERMINALS

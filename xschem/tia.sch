@@ -24,7 +24,8 @@ T {copies the reference-side current} 1548 -162 0 0 0.15 0.15 {}
 T {dense 1 um diode, margin at ff_hot} 1532 258 0 1 0.15 0.15 {}
 T {half, triples the loop transconductance} 1748 258 0 0 0.15 0.15 {}
 T {dense 1 um diode lifts cmfb for MNE} 1928 258 0 0 0.15 0.15 {}
-T {small, keeps the loop fast} 2135 190 0 0 0.15 0.15 {}
+T {61 kohm lag: above 2 MHz cmfb's impedance falls to 70 %, so the loop crosses below its excess phase} 2135 160 0 0 0.15 0.15 {}
+T {the lag's capacitor, one CINP unit} 2135 250 0 0 0.15 0.15 {}
 T {L of 2 um keeps gm4 below gm3} -128 -162 0 1 0.15 0.15 {}
 T {70 um lifts the input for M5 margin} -128 88 0 1 0.15 0.15 {}
 T {wide, lowers its gate for M4 margin} -388 -12 0 1 0.15 0.15 {}
@@ -119,7 +120,8 @@ N 1740 220 1740 250 {}
 N 1740 250 1740 300 {}
 N 1920 220 1920 250 {}
 N 1920 250 1920 300 {}
-N 2120 190 2120 300 {}
+N 2120 190 2120 220 {}
+N 2120 280 2120 300 {}
 N 1540 -170 1540 150 {}
 N 1540 150 1540 190 {}
 N 1580 220 1600 220 {}
@@ -216,7 +218,9 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -200 0 0 {name=MPD l=0.5u w=28u ng=4 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 1 {name=MND l=1u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 220 0 0 {name=MNE l=1u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 220 0 0 {name=M5D l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2120 160 0 0 {name=CM model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2120 160 0 0 {name=RC w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2120 250 0 0 {name=CM model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2120 205 0 1 {name=l32 lab=lag}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 50 0 0 {name=M3P l=1u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -140 -200 0 0 {name=M4P l=2u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -360 -50 0 1 {name=M1P l=2u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
