@@ -61,7 +61,7 @@ second-order stage; the first stage's own figures are printed beside them.
 | Supply power (mW) | <= 2.8 at tt | 2.22 | | | | | transistors |
 | LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 0.4 | 0.0 | transistors |
 | TIA boost loop overshoot (%) | <= 20 | 7.2 | 8.2 | 3.8 | 10.8 | 5.7 | transistors |
-| TIA bias loop overshoot (%) | <= 20 | 6.0 | 8.2 | 10.4 | 6.0 | 4.5 | transistors |
+| TIA bias loop overshoot (%) | <= 20 | 0.2 | 1.3 | 2.5 | 0.5 | 0.7 | transistors |
 | Stage first-node CM loop overshoot (%) | <= 20 (project row) | 8.3 | 8.2 | 5.6 | 12.7 | 9.1 | transistors |
 | Stage output-node CM loop overshoot (%) | <= 20 (project row) | 14.0 | 11.6 | 15.2 | 12.5 | 17.8 | transistors |
 | Start-up (us) | <= 20 | 4.3 | 5.7 | 6.3 | 2.9 | 3.4 | transistors |
@@ -73,8 +73,12 @@ second-order stage; the first stage's own figures are printed beside them.
 "Transistors" is the extracted baseband with the other blocks as schematics. The LNTA's common-gate
 sources are fed by source-degenerated current sources, and its level loop trims the PMOS feed
 (doc/noise.md). The level loop's step response is monotonic at four corners and overshoots by
-0.4 % at ff_cold. The TIA bias loop is stepped by a common-mode current with a 1 ns edge at the
-code that the trim search picks, and its actuator (cmfb) overshoots by 4.5 to 10.4 %.
+0.4 % at ff_cold. The TIA bias loop takes three common-mode steps of 0.2 uA with 1 ns edges at the
+code that the trim search picks: into the I TIA's inputs and into all four TIA inputs, read at
+each TIA's actuator (cmfb), and into the shared vref, read at the first stage's I and Q output
+common modes. The worst of the five reads is 0.2 to 2.5 % (ss_hot worst, the four-input step;
+`signoff sim signoff/hayrick_front.toml stability` at each corner on af3255f). The loop's
+compensation is CM in series with a 61 kohm rppd (doc/failures.md).
 
 The 20-sample mismatch runs at tt give a worst image rejection of 32.0 dB for the whole baseband
 (sample 6; at least 25 dB, a project row). There the image's leak into the wanted sequence, which
@@ -123,7 +127,7 @@ two tones at +-2 MHz in both simulators. It prints the picked code, the whole ba
 noise parameters that it does not measure are set to placeholders, which it lists, because the
 linear model's image rejection does not depend on them.
 
-The drawn baseband is 311 x 368 um (doc/baseband_layout.png). Its I and Q TIAs share one bias
+The drawn baseband is 352 x 369 um (doc/baseband_layout.png). Its I and Q TIAs share one bias
 chain, drawn on the centre bus between them. `signoff run signoff/baseband.toml` (kind analog)
 holds its DRC, its LVS and the common-mode loop gain on Magic's extraction as it is, and ends
 SIGNOFF PASS. The crossing corners in doc/crossings.md were run on the design before the

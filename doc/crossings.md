@@ -4,8 +4,11 @@ The figures below were made on the design before the second-order stage and the 
 chains, and `make crossings` has not been rerun since. The LNTA and mixer are unchanged by those
 steps, and the bias cell only gained the stage's 10 uA output. The three loop rows are the
 exception: they come from `signoff sim crossings/crossings.toml stability --corner
-ss_cold_high,ff_hot_low,ss_bcs,ff_wcs` on commit 4a4d395 (the second-order stage in place and the
-TIA's 28/0.5 um sense mirrors), at the codes that the trim search picks there (3, 5, 4 and 4).
+ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0` on commit af3255f (the second-order stage in
+place and the bias loop's compensation with its 61 kohm lag), at the codes that the trim search
+picks there (3, 5, 4 and 4). The bias loop row is the worst of its three common-mode steps: into
+the I TIA's inputs and into all four TIA inputs, read at each cmfb, and into vref, read at the
+first stage's output common modes.
 
 Beyond the five signed-off corners, every bench was run once at the crossings that the
 specification's ranges allow, on the extracted baseband with the LNTA, mixer and bias as
@@ -48,8 +51,8 @@ log with the same figures.
 | RF-to-TIA conversion (mS per volt of EMF) | report | 1.349 | 0.850 | 0.799 | 1.393 |
 | TIA input impedance at 2 MHz (ohm) | report | 611 | 1102 | 1293 | 521 |
 | LNTA level loop overshoot (%) | <= 20 | 0.0 | 0.0 | 0.0 | 1.9 |
-| TIA boost loop overshoot (%) | <= 20 | 11.0 | 4.5 | 4.6 | 10.0 |
-| TIA bias loop overshoot (%) | <= 20 | 10.1 | 2.9 | 2.2 | 10.6 |
+| TIA boost loop overshoot (%) | <= 20 | 10.8 | 4.3 | 4.3 | 9.9 |
+| TIA bias loop overshoot (%) | <= 20 | 1.2 | 0.7 | 0.7 | 1.9 |
 | Start-up (us) | <= 20 | 4.9 | 3.9 | 4.4 | 4.4 |
 | Smallest saturation margin (V) | >= 0.1 | **0.004** | **-0.091** | **-0.097** | **-0.080** |
 

@@ -29,7 +29,7 @@ centre of both complex stages.
 ```
 
 The LNTA, mixer, bias cell and the second-order stage (complex_biquad) are xschem schematics. The
-baseband (both TIAs and the complex load) is drawn in Magic, 311 x 368 um, and every figure below
+baseband (both TIAs and the complex load) is drawn in Magic, 352 x 369 um, and every figure below
 simulates its extracted netlist. The first stage's I and Q TIAs share one bias chain (nbias,
 pload and vref), so a mismatch offset in it moves I and Q together.
 
@@ -123,7 +123,7 @@ second-order stage. Figures in bold miss their limit.
 | Whole chain, Q against I at the TIA inputs (deg) | 80 to 100 | 90.01 | 89.67 | 89.43 | 90.36 | 89.79 | chain | mixed |
 | LNTA level loop, step overshoot (%) | <= 20 | 0.00 | 0.00 | 0.00 | 0.37 | 0.00 | stability | mixed |
 | TIA boost loop, step overshoot (%) | <= 20 | 7.25 | 8.18 | 3.76 | 10.83 | 5.71 | stability | mixed |
-| TIA bias loop, step overshoot (%) | <= 20 | 5.96 | 8.23 | 10.36 | 5.98 | 4.55 | stability | mixed |
+| TIA bias loop, step overshoot (%) | <= 20 | 0.18 | 1.31 | 2.52 | 0.53 | 0.73 | stability | mixed |
 | Stage first node, common-mode step overshoot (%, project row) | <= 20 | 8.32 | 8.21 | 5.55 | 12.70 | 9.12 | stage_stability | extracted |
 | Stage output node, common-mode step overshoot (%, project row) | <= 20 | 13.96 | 11.62 | 15.20 | 12.52 | 17.81 | stage_stability | extracted |
 | Power-up to settled operating point (us) | <= 20 | 4.35 | 5.70 | 6.33 | 2.94 | 3.40 | startup | mixed |
@@ -133,8 +133,10 @@ second-order stage. Figures in bold miss their limit.
 
 The mismatch rows are judged at tt alone, as is supply power. The stretch NF row is printed and
 gates nothing. The LNTA level loop's response is monotonic at four corners, and overshoots by
-0.37 % at ff_cold. The TIA bias loop is stepped by a common-mode current with a 1 ns edge at the
-code that the trim search picks, and read at its actuator (cmfb). The start-up bench now
+0.37 % at ff_cold. The TIA bias loop takes three common-mode steps of 0.2 uA with 1 ns edges at the
+code that the trim search picks: into the I TIA's inputs and into all four TIA inputs, read at
+each TIA's actuator (cmfb), and into the shared vref, read at the first stage's I and Q output
+common modes; the row is the worst of the five reads. The start-up bench now
 also waits for the first stage's outputs, the stage's first nodes and its four common-mode
 feedback gates. The second-order stage's common-mode rows come from the stage_stability bench,
 which steps a current into the stage's nodes behind the extracted baseband.

@@ -203,6 +203,32 @@ where they miss a row of the specification.
   ff_cold with code 0, which the trim search visits but never picks there, the step still
   overshoots by 31 % (56 % before). The I/Q common-mode coupling through the joined bias chain was
   not isolated in these runs.
+- **The two TIAs' joined bias loops rang together.** With 0.2 uA stepped into all four TIA
+  inputs at once, or into the shared vref, the bias loop overshot by up to 26.6 % at ss_hot and
+  18.0 % at tt (`signoff sim ... stability` on a479221), against the 20 % row; the bench had
+  stepped the I TIA alone, which splits between the I-with-Q and I-against-Q modes and read the
+  better damped mix. Scratch AC runs on the extracted baseband, cut at both TIAs' M5 gates at
+  once, gave the I-with-Q mode 6.4 to 8.5 dB at DC, crossover at 6.7 to 9.4 MHz with 74 to 83
+  degrees, but -137 degrees at 10 MHz (ss_hot), so L/(1+L) peaked 0.9 to 2.8 dB above its DC
+  value. Cutting the complex load's common-mode tails (a large inductor in series with RD, RXA
+  and RXB) raised the DC gain to 12 to 49 dB but left the peak at 3.0 to 3.4 dB, so the load's
+  low common-mode gain is not what rings; the phase lies in the output pole and the input node's
+  boost dynamics. Attempts, scratch transients on edited copies of the extracted netlist (worst
+  read, ss_hot):
+
+  | Attempt | ss_hot | Other |
+  |---|---|---|
+  | as drawn (CM 5.77 um square to vss) | 26.6 | 18.1 tt |
+  | CM 11.5 um square (AC) | peak 3.5 dB | |
+  | CM 25.82 um square with a 15 kohm rppd in series | 9.9 | 8.7 to 11.1 at the other corners; I/Q CM loop gain -17.0 dB at ss_hot |
+  | the same with 36, 46 or 61 kohm | 2.4, 2.3, 3.8 | ff_hot 3.2, 1.4, 0.4 |
+
+  The compensation is now CM, one CINP unit (25.82 um square), in series with RC, a 120 um rppd
+  (61 kohm), drawn and extracted (block 352 x 369 um). Above about 2 MHz cmfb's impedance falls
+  from 26.6 to 18.5 kohm (tt), the I-with-Q loop crosses at 4.2 to 6.7 MHz with 94 to 102
+  degrees and 13 to 15 dB of gain margin, and L/(1+L) no longer rises above its DC value. The
+  bench reads 0.2 to 2.5 % at the five corners (af3255f). The price is 1.5 dB of the first
+  stage's I/Q common-mode loop gain at tt (-21.8 dB, was -23.3; mismatch worst -21.2 dB).
 
 ## Second-order stage
 
